@@ -1,0 +1,40 @@
+channel sfdr: whole channel with its phase generator, 468.75 kHz tone at 1.2 Vppd
+
+.include $ROOT/circuit/channel.sp
+.include $ROOT/circuit/share.sp
+.include $ROOT/bench/fixture.sp
+
+* 3/16 of the frame rate puts the second and third harmonics in band, in bins 6 and 7
+.param vcm=0.9 amp=0.3 fin=468.75e3
+vsp sp vss sin({vcm} {amp} {fin} 0 0 0)
+vsn sn vss sin({vcm} {-amp} {fin} 0 0 0)
+rsp sp inp 1k
+rsn sn inn 1k
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(ph15) v(vdd) i(vdd)
+tran 50p 7.3u 0 100p
+let vout = v(outp) - v(outn)
+let half = mean(v(vdd))/2
+
+* two settling frames, then one output sample 50 ns after each sharing phase
+let frame = 0
+while frame < 16
+  let edge = frame + 3
+  meas tran shared when v(ph15)=$&half fall=$&edge
+  let when = shared + 50e-9
+  meas tran held find vout at=$&when
+  echo "sample $&frame $&held"
+  let frame = frame + 1
+end
+
+* channel supply power over the sixteen frames, interface buffers excluded
+meas tran first when v(ph15)=$&half fall=2
+meas tran last when v(ph15)=$&half fall=18
+meas tran charge integ i(vdd) from=first to=last
+let power_uw = -charge/(last - first)*mean(v(vdd))*1e6
+echo "power_uw = $&power_uw"
+.endc
+
+.end

@@ -1,0 +1,265 @@
+import math
+import os
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+
+TAP_CAPS_FF = (19.2, 44.8, 80.8, 124.0, 168.0, 207.2, 233.6, 243.2,
+               233.6, 207.2, 168.0, 124.0, 80.8, 44.8, 19.2)
+CLOCK_PERIOD_S = 25e-9
+TAP_COUNT = len(TAP_CAPS_FF)
+FRAME_COUNT = TAP_COUNT + 1
+
+PASSBAND_HZ = 1e6
+STOPBAND_HZ = (9e6, 11e6)
+STOPBAND_POINTS = 2001
+
+# exactly -3.000 dB, not half power, so the ideal set lands on 1.7217 MHz
+CORNER_RATIO = 10.0 ** (-3.0 / 20.0)
+
+PAIRS = ("dg", "ds", "db", "gs", "gb", "sb")
+BOOST_MARGIN_V = 0.05
+
+
+# signoff run folder
+
+def run_text(name="run.log"):
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise ValueError("SIGNOFF_DIR is not set")
+    path = Path(folder) / name
+    if not path.is_file():
+        raise ValueError(f"{path} not found")
+    text = path.read_text(errors="replace")
+    if not text.strip():
+        raise ValueError(f"{path} is empty")
+    return text
+
+
+def read_indexed(text, keyword, count):
+    values = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields or fields[0] != keyword:
+            continue
+        if len(fields) != 3:
+            raise ValueError(f"line {number}: garbled {keyword} line: {line.strip()!r}")
+        try:
+            index = int(fields[1])
+            value = float(fields[2])
+        except ValueError:
+            raise ValueError(f"line {number}: garbled {keyword} line: {line.strip()!r}") from None
+        if not 0 <= index < count:
+            raise ValueError(f"line {number}: {keyword} {index} is outside 0..{count - 1}")
+        if index in values:
+            raise ValueError(f"line {number}: {keyword} {index} appears twice")
+        if not math.isfinite(value):
+            raise ValueError(f"line {number}: {keyword} {index} is {value}")
+        values[index] = value
+    missing = [index for index in range(count) if index not in values]
+    if missing:
+        shown = " ".join(str(index) for index in missing[:8])
+        raise ValueError(f"{len(missing)} of {count} {keyword} lines missing (first: {shown})")
+    return np.array([values[index] for index in range(count)])
+
+
+# spectrum
+
+def sfdr_db(samples, fundamental_bin):
+    x = np.asarray(samples, dtype=float)
+    if x.ndim != 1:
+        raise ValueError("record must be one-dimensional")
+    n = x.size
+    if n < 8:
+        raise ValueError(f"record has {n} samples, at least 8 are needed")
+    if n & (n - 1):
+        raise ValueError(f"record length {n} is not a power of two")
+    if not np.all(np.isfinite(x)):
+        raise ValueError("record holds a non-finite sample")
+    if int(fundamental_bin) != fundamental_bin or not 1 <= fundamental_bin < n // 2:
+        raise ValueError(f"fundamental bin {fundamental_bin} is outside 1..{n // 2 - 1}")
+    fundamental_bin = int(fundamental_bin)
+
+    # one-sided power, the nyquist bin holds a single real term and is not doubled
+    spectrum = np.abs(np.fft.rfft(x)) ** 2
+    spectrum[1:n // 2] *= 2.0
+    power = spectrum[1:]
+    fundamental = power[fundamental_bin - 1]
+    spurs = np.delete(power, fundamental_bin - 1)
+    largest_spur = spurs.max()
+
+    if not fundamental > largest_spur:
+        raise ValueError(f"bin {fundamental_bin} is not the largest bin of the record")
+    if largest_spur <= 0.0:
+        raise ValueError("record has no spur above zero")
+    return 10.0 * math.log10(fundamental / largest_spur)
+
+
+# fir response
+
+def fir_response(weights, times_s, freqs_hz):
+    w = np.asarray(weights, dtype=float)
+    t = np.asarray(times_s, dtype=float)
+    f = np.atleast_1d(np.asarray(freqs_hz, dtype=float))
+    if w.ndim != 1 or w.shape != t.shape or w.size == 0:
+        raise ValueError("weights and tap times must be equal-length vectors")
+    if not (np.all(np.isfinite(w)) and np.all(np.isfinite(t)) and np.all(np.isfinite(f))):
+        raise ValueError("weights, tap times and frequencies must be finite")
+    return np.exp(-2j * np.pi * np.outer(f, t)) @ w
+
+
+def attenuation_db(weights, times_s):
+    passband = abs(fir_response(weights, times_s, PASSBAND_HZ)[0])
+    stopband = np.abs(fir_response(weights, times_s, np.linspace(*STOPBAND_HZ, STOPBAND_POINTS)))
+    if passband == 0.0 or stopband.max() == 0.0:
+        raise ValueError("response is zero at 1 MHz or over the whole stopband")
+    return 20.0 * math.log10(passband / stopband.max())
+
+
+def bandwidth_hz(weights, times_s, points=4001):
+    t = np.asarray(times_s, dtype=float)
+    spacing = np.diff(np.sort(t))
+    if t.size < 2 or np.median(spacing) <= 0.0:
+        raise ValueError("tap times must be distinct")
+    dc = abs(fir_response(weights, t, 0.0)[0])
+    if dc == 0.0:
+        raise ValueError("response is zero at DC")
+
+    def excess(f):
+        return abs(fir_response(weights, t, f)[0]) / dc - CORNER_RATIO
+
+    # the first crossing on the grid comes before the first null
+    grid = np.linspace(0.0, 0.5 / np.median(spacing), points)
+    level = np.abs(fir_response(weights, t, grid)) / dc - CORNER_RATIO
+    below = np.nonzero(level <= 0.0)[0]
+    if below.size == 0:
+        raise ValueError("response never falls 3 dB below DC")
+    low, high = grid[below[0] - 1], grid[below[0]]
+
+    while high - low > 1e-3:
+        middle = 0.5 * (low + high)
+        if excess(middle) > 0.0:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def ideal_times_s():
+    return np.arange(TAP_COUNT) * CLOCK_PERIOD_S
+
+
+def ideal_bandwidth_hz():
+    return bandwidth_hz(TAP_CAPS_FF, ideal_times_s())
+
+
+def bw_error_pct(weights, times_s):
+    return 100.0 * (bandwidth_hz(weights, times_s) / ideal_bandwidth_hz() - 1.0)
+
+
+# tap weights from the response bench
+
+def weights_from_frames(outputs, step):
+    out = np.asarray(outputs, dtype=float)
+    if out.shape != (FRAME_COUNT,):
+        raise ValueError(f"expected {FRAME_COUNT} frame outputs, got {out.size}")
+    if not np.all(np.isfinite(out)):
+        raise ValueError("a frame output is not finite")
+    if not math.isfinite(step) or step == 0.0:
+        raise ValueError(f"step must be finite and nonzero, got {step}")
+    return (out[:TAP_COUNT] - out[TAP_COUNT]) / step
+
+
+# terminal stress
+
+class StressRecord(NamedTuple):
+    device: str
+    pair: str
+    volts: float
+    top_volts: float
+
+
+class StressPeak(NamedTuple):
+    volts: float
+    device: str
+    pair: str
+
+
+class StressSummary(NamedTuple):
+    overall: StressPeak
+    boosted: StressPeak | None
+    rail: StressPeak | None
+    boosted_devices: tuple
+    rail_devices: tuple
+
+
+def read_stress(text):
+    # stress DEVICE dg V ds V db V gs V gb V sb V top_d V top_g V top_s V top_b V
+    labels = PAIRS + ("top_d", "top_g", "top_s", "top_b")
+    records = []
+    seen = set()
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields or fields[0] != "stress":
+            continue
+        garbled = f"line {number}: garbled stress line: {line.strip()!r}"
+        if len(fields) != 2 + 2 * len(labels) or tuple(fields[2::2]) != labels:
+            raise ValueError(garbled)
+        try:
+            values = [float(field) for field in fields[3::2]]
+        except ValueError:
+            raise ValueError(garbled) from None
+        if not all(math.isfinite(value) for value in values):
+            raise ValueError(garbled)
+        device = fields[1]
+        if device in seen:
+            raise ValueError(f"line {number}: device {device} appears twice")
+        seen.add(device)
+        top = max(values[len(PAIRS):])
+        records.extend(StressRecord(device, pair, volts, top)
+                       for pair, volts in zip(PAIRS, values))
+    if not records:
+        raise ValueError("no stress line found")
+    return records
+
+
+def worst_stress(records, vdd):
+    if not math.isfinite(vdd) or vdd <= 0.0:
+        raise ValueError(f"vdd must be a positive number, got {vdd}")
+    tops = {}
+    pairs = {}
+    for record in records:
+        device, pair, volts, top = StressRecord(*record)
+        if pair not in PAIRS:
+            raise ValueError(f"{device}: unknown terminal pair {pair!r}")
+        if not (math.isfinite(volts) and math.isfinite(top)):
+            raise ValueError(f"{device} {pair}: value is not finite")
+        if tops.setdefault(device, top) != top:
+            raise ValueError(f"{device}: records disagree on the top terminal voltage")
+        if pair in pairs.setdefault(device, set()):
+            raise ValueError(f"{device} {pair}: pair appears twice")
+        pairs[device].add(pair)
+    if not tops:
+        raise ValueError("no stress records")
+    for device, seen in pairs.items():
+        if len(seen) != len(PAIRS):
+            raise ValueError(f"{device}: pairs missing: {sorted(set(PAIRS) - seen)}")
+
+    boosted = {device for device, top in tops.items() if top > vdd + BOOST_MARGIN_V}
+
+    def peak(chosen):
+        best = None
+        for record in records:
+            device, pair, volts, _ = record
+            if device in chosen and (best is None or volts > best.volts):
+                best = StressPeak(volts, device, pair)
+        return best
+
+    return StressSummary(
+        overall=peak(tops.keys()),
+        boosted=peak(boosted),
+        rail=peak(tops.keys() - boosted),
+        boosted_devices=tuple(sorted(boosted)),
+        rail_devices=tuple(sorted(tops.keys() - boosted)),
+    )
