@@ -14,7 +14,7 @@ rsn sn inn 1k
 .control
 set num_threads=1
 save v(outp) v(outn) v(ph15) v(vdd) i(vdd)
-tran 50p 7.3u 0 100p
+tran 50p 7.3u 0 1n
 let vout = v(outp) - v(outn)
 let half = mean(v(vdd))/2
 

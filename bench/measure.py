@@ -263,3 +263,107 @@ def worst_stress(records, vdd):
         boosted_devices=tuple(sorted(boosted)),
         rail_devices=tuple(sorted(tops.keys() - boosted)),
     )
+
+
+# sampled noise
+
+BOLTZMANN = 1.380649e-23
+ADC_CAP_F = 1998.4e-15
+# output node: 20 fF wire, the output switches' source junctions and the reset switch
+OUTPUT_PARASITIC_F = 55e-15
+TOTAL_CAP_F = sum(TAP_CAPS_FF) * 1e-15 + ADC_CAP_F + OUTPUT_PARASITIC_F
+GATE_MARGIN_V = 0.1
+KTC_RANGE = (0.5, 2.0)
+NOISE_STATES = tuple(f"tap{index}" for index in range(8)) + ("share", "reset")
+
+
+def env_number(name):
+    text = os.environ.get(name, "")
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"{name} is not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{name} is not a number: {text!r}")
+    return value
+
+
+def read_noise(text):
+    # noise STATE VRMS CAP
+    states = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields or fields[0] != "noise":
+            continue
+        garbled = f"line {number}: garbled noise line: {line.strip()!r}"
+        if len(fields) != 4 or fields[1] not in NOISE_STATES:
+            raise ValueError(garbled)
+        try:
+            vrms, cap = float(fields[2]), float(fields[3])
+        except ValueError:
+            raise ValueError(garbled) from None
+        if not (math.isfinite(vrms) and math.isfinite(cap)) or vrms <= 0.0 or cap < 0.0:
+            raise ValueError(garbled)
+        if fields[1] in states:
+            raise ValueError(f"line {number}: state {fields[1]} appears twice")
+        states[fields[1]] = (vrms, cap)
+    missing = [name for name in NOISE_STATES if name not in states]
+    if missing:
+        raise ValueError("noise states missing: " + " ".join(missing))
+    return states
+
+
+def read_gates(text):
+    # vgs SWITCH VGS BOOST
+    gates = []
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields or fields[0] != "vgs":
+            continue
+        garbled = f"line {number}: garbled vgs line: {line.strip()!r}"
+        if len(fields) != 4:
+            raise ValueError(garbled)
+        try:
+            vgs, boost = float(fields[2]), float(fields[3])
+        except ValueError:
+            raise ValueError(garbled) from None
+        if not (math.isfinite(vgs) and math.isfinite(boost)):
+            raise ValueError(garbled)
+        gates.append((fields[1], vgs, boost))
+    if not gates:
+        raise ValueError("no vgs line found")
+    return gates
+
+
+def weak_gates(gates):
+    return [name for name, vgs, boost in gates if vgs < boost - GATE_MARGIN_V]
+
+
+def ktc_ratios(states, temp_c):
+    # differential kT/C of a tracking tap is 2kT/C
+    kt = BOLTZMANN * (temp_c + 273.15)
+    ratios = []
+    for name in NOISE_STATES[:8]:
+        vrms, cap = states[name]
+        if cap <= 0.0:
+            raise ValueError(f"state {name} has no capacitance")
+        ratio = vrms ** 2 / (2.0 * kt / cap)
+        if not KTC_RANGE[0] <= ratio <= KTC_RANGE[1]:
+            raise ValueError(f"state {name}: noise is {ratio:.3f} times kT/C")
+        ratios.append((name, ratio))
+    return ratios
+
+
+def output_noise_vrms(states):
+    # each tap is sampled once and shared with weight Ci/Ctot, taps 0 to 6 twice over;
+    # the reset charge on the output pair reaches the result through the share
+    power = 0.0
+    for index in range(8):
+        vrms, _ = states[f"tap{index}"]
+        copies = 1 if index == 7 else 2
+        weight = TAP_CAPS_FF[index] * 1e-15 / TOTAL_CAP_F
+        power += copies * (weight * vrms) ** 2
+    power += states["share"][0] ** 2
+    reset_weight = (ADC_CAP_F + OUTPUT_PARASITIC_F) / TOTAL_CAP_F
+    power += (reset_weight * states["reset"][0]) ** 2
+    return math.sqrt(power)

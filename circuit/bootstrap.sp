@@ -1,6 +1,6 @@
 * bootstrapped gate generator, Cb stacked on ref while phi is high
 
-.subckt bootstrap ref gate body phi phib vdd vss k=1 cb=80
+.subckt bootstrap ref gate body phi phib vdd vss k=1 cb=43 lp=1
 
 * local inverter: the gate pull-down follows phi, not phib, to set the sampling instant
 xoffp off phi vdd vdd sky130_fd_pr__pfet_01v8 w={max(0.84,1.6*k)} l=0.15 ad={0.29*max(0.84,1.6*k)} as={0.29*max(0.84,1.6*k)} pd={2*max(0.84,1.6*k)+0.58} ps={2*max(0.84,1.6*k)+0.58}
@@ -15,12 +15,15 @@ xbot body phib vss vss sky130_fd_pr__nfet_01v8 w={max(0.42,0.5*k)} l=0.15 ad={0.
 xin body gate ref body sky130_fd_pr__nfet_01v8 w={max(0.42,1*k)} l=0.15 ad={0.29*max(0.42,1*k)} as={0.29*max(0.42,1*k)} pd={2*max(0.42,1*k)+0.58} ps={2*max(0.42,1*k)+0.58}
 
 * top plate: charged to vdd while off, passed to the gate while on
+* the long xpass limits the gate current, so the gate rises at about 1 V/ns
 xchg vdd gate top top sky130_fd_pr__pfet_01v8 w={max(0.42,1*k)} l=0.15 ad={0.29*max(0.42,1*k)} as={0.29*max(0.42,1*k)} pd={2*max(0.42,1*k)+0.58} ps={2*max(0.42,1*k)+0.58}
-xpass gate ctl top top sky130_fd_pr__pfet_01v8 w={max(0.42,1*k)} l=0.15 ad={0.29*max(0.42,1*k)} as={0.29*max(0.42,1*k)} pd={2*max(0.42,1*k)+0.58} ps={2*max(0.42,1*k)+0.58}
+xpass gate ctl top top sky130_fd_pr__pfet_01v8 w={max(0.42,1*k)} l={lp} ad={0.29*max(0.42,1*k)} as={0.29*max(0.42,1*k)} pd={2*max(0.42,1*k)+0.58} ps={2*max(0.42,1*k)+0.58}
 
-* pass gate control: vdd while off, the bottom plate while on; the long pull-down sets the slow gate rise
+* pass gate control: vdd while off, the bottom plate while on
+* xctlg keeps ctl on the bottom plate once it has risen above phi - vth
 xctlp ctl phi vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xctln ctl phi body body sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xctln ctl phi body body sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xctlg ctl gate body body sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Cb, top plate first
 xcb top body sky130_fd_pr__cap_mim_m3_1 w={sqrt(cb/2)-0.15} l={sqrt(cb/2)-0.15}

@@ -1,13 +1,11 @@
 `timescale 1ns/1ps
 
-// Wrapper of phase_gen for ngspice's d_cosim, which takes one input vector
-// and one output vector. A vector port maps onto the d_cosim bracket list
-// most significant bit first, so the instance lists are
-//   inputs  [sync slot1 slot0 rst_n clk]      in[4] .. in[0]
-//   outputs [ph15 ph14 ... ph1 ph0]           out[15] .. out[0]
+// d_cosim takes one input and one output vector and lists their bits most
+// significant first, so the instance line reads [sync slot1 slot0 rst_n clk]
+// and [ph15 ... ph0].
 module phase_gen_cosim (
-    input  wire [4:0]  in,      // {sync, slot[1:0], rst_n, clk}
-    output wire [15:0] out      // ph
+    input  wire [4:0]  in,
+    output wire [15:0] out
 );
 
     phase_gen u_phase_gen (

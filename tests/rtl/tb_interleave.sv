@@ -1,130 +1,143 @@
 `timescale 1ns/1ps
 
-// Four phase_gen instances, slots 0 to 3, sharing clk, rst_n and sync, with
-// a frame source that pulses sync once every 16 periods. Disturbances:
-//   - one instance leaves reset one falling edge late (its rst_n is released
-//     one falling edge after the others: its synchronizer missed the edge),
-//     done for each instance in turn,
-//   - one instance loses its token,
-//   - one instance gets a second token.
-// Each must show the channels out of step, and within one frame of it the
-// next sync puts them back: from that sync edge on, each ring holds one token
-// at the place of its slot, and the ph[0] rises of channels 0, 1, 2, 3, 0,
-// ... come exactly 4 periods apart.
 module tb_interleave;
 
-    localparam real PERIOD = 25.0;          // ns, 40 MHz
+    localparam real PERIOD = 25.0;
 
     logic        clk   = 1'b0;
     logic        rst_n = 1'b0;
-    logic        rst_n_dly = 1'b0;          // rst_n one falling edge later
+    logic        rst_n_late = 1'b0;
     logic        sync  = 1'b0;
-    int          late_ch = -1;              // instance released late, -1: none
+    int          late_channel = -1;
+    int          overlap_channel = -1;
     logic [3:0]  rst_n_ch;
     logic [15:0] ph_ch   [4];
     logic [15:0] ring_ch [4];
-    logic [15:0] deposit;                   // value forced into a ring
+    logic [15:0] deposit;
 
-    for (genvar s = 0; s < 4; s++) begin : g_ch
-        assign rst_n_ch[s] = (late_ch == s) ? (rst_n & rst_n_dly) : rst_n;
-        phase_gen u_pg (.clk(clk), .rst_n(rst_n_ch[s]), .slot(2'(s)), .sync(sync),
-                        .ph(ph_ch[s]));
-        assign ring_ch[s] = u_pg.ring;
+    // channel late_channel sees the release one falling edge after the others
+    for (genvar s = 0; s < 4; s++) begin : channel
+        assign rst_n_ch[s] = (late_channel == s) ? (rst_n & rst_n_late) : rst_n;
+        phase_gen dut (.clk(clk), .rst_n(rst_n_ch[s]), .slot(2'(s)), .sync(sync),
+                       .ph(ph_ch[s]));
+        assign ring_ch[s] = dut.ring;
         always @(posedge ph_ch[s][0]) ph0_rise(s);
     end
 
     always #(PERIOD / 2) clk = ~clk;
 
-    always @(negedge clk) rst_n_dly <= rst_n;
+    always @(negedge clk) rst_n_late <= rst_n;
 
-    // Frame source: counts falling edges from the release of rst_n and
-    // changes sync on rising edges, so that sync is sampled high on the third
-    // falling edge after release (where slot 0 loads ph[0]) and every 16
-    // edges after that.
+    // frame source
+    // sync changes on rising edges and is sampled high on the third falling
+    // edge after release, where slot 0 loads ph[0], and every 16 edges after.
     int unsigned edges = 0;
+
     always @(negedge clk or negedge rst_n) begin
         if (!rst_n) edges <= 0;
         else        edges <= edges + 1;
     end
+
     always @(posedge clk) sync <= rst_n && ((edges + 1) % 16 == 3);
 
-    bit      armed = 1'b0;                  // channels must be in step
-    bit      have_ref = 1'b0;               // a ph[0] rise seen since arming
-    int      last_ch = 0;
-    realtime last_t = 0.0;
-    realtime arm_t = 0.0;                   // the sync edge that armed
-    int      ph0_checked = 0;               // ph[0] spacings checked
-    int      edges_checked = 0;             // falling edges checked in step
-    bit      out_of_step = 1'b0;            // seen since the last disturbance
-    int      recover_max = 0;               // periods from disturbance to sync
+    bit         armed = 1'b0;
+    bit         have_reference = 1'b0;
+    int         last_channel = 0;
+    realtime    last_time = 0.0;
+    realtime    arm_time = 0.0;
+    logic [3:0] stray = 4'd0;
+    bit         out_of_step = 1'b0;
+    int         ph0_checked = 0;
+    int         edges_checked = 0;
+    int         recover_max = 0;
+    int         disturbances = 0;
 
-    task automatic fail(input string msg);
-        $display("FAIL tb_interleave: %s (t = %0.3f ns)", msg, $realtime);
+    task automatic fail(input string message);
+        $display("FAIL tb_interleave: %s (t = %0.3f ns)", message, $realtime);
         $fatal(1);
     endtask
 
-    function automatic logic [15:0] rotr(input logic [15:0] x, input int n);
-        logic [15:0] y;
-        for (int i = 0; i < 16; i++) y[i] = x[(i + n) % 16];
-        return y;
+    // channels whose ring is not one token at its place in the frame
+    function automatic logic [3:0] stray_channels();
+        logic [3:0] mask;
+        for (int s = 0; s < 4; s++)
+            mask[s] = ring_ch[s] !== 16'd1 << ((edges + 13 - 4 * s) % 16);
+        return mask;
     endfunction
 
-    // One token in each ring, channel s 4*s stages behind channel 0.
-    function automatic bit in_step();
-        for (int s = 0; s < 4; s++) begin
-            if ($countones(ring_ch[s]) != 1) return 1'b0;
-            if (ring_ch[s] !== rotr(ring_ch[0], 4 * s)) return 1'b0;
-        end
-        return 1'b1;
-    endfunction
-
+    // ph[0] rises in channel order, 4 periods apart
     task automatic ph0_rise(input int s);
+        realtime gap;
         if (armed) begin
-            if (!have_ref) begin
+            if (!have_reference) begin
+                gap = $realtime - arm_time;
                 if (s != 0) fail($sformatf("first ph[0] after sync is channel %0d", s));
-                if ($realtime - arm_t < PERIOD / 2 - 0.001 ||
-                    $realtime - arm_t > PERIOD / 2 + 0.001)
-                    fail($sformatf("ph[0] of channel 0 %0.3f ns after the sync edge",
-                                   $realtime - arm_t));
+                if (gap < PERIOD / 2 - 0.001 || gap > PERIOD / 2 + 0.001)
+                    fail($sformatf("ph[0] of channel 0 %0.3f ns after the sync edge", gap));
             end else begin
-                if (s != (last_ch + 1) % 4)
-                    fail($sformatf("ph[0] of channel %0d follows channel %0d", s, last_ch));
-                if ($realtime - last_t < 4 * PERIOD - 0.001 ||
-                    $realtime - last_t > 4 * PERIOD + 0.001)
+                gap = $realtime - last_time;
+                if (s != (last_channel + 1) % 4)
+                    fail($sformatf("ph[0] of channel %0d follows channel %0d", s, last_channel));
+                if (gap < 4 * PERIOD - 0.001 || gap > 4 * PERIOD + 0.001)
                     fail($sformatf("ph[0] of channel %0d %0.3f ns after channel %0d",
-                                   s, $realtime - last_t, last_ch));
+                                   s, gap, last_channel));
                 ph0_checked++;
             end
-            have_ref = 1'b1;
+            have_reference = 1'b1;
         end
-        last_ch = s;
-        last_t  = $realtime;
+        last_channel = s;
+        last_time = $realtime;
     endtask
 
+    // unknown or overlapping phases after the first release
+    bit watch = 1'b0;
+
+    always @(posedge rst_n) watch = 1'b1;
+
+    always @(ph_ch[0], ph_ch[1], ph_ch[2], ph_ch[3], watch) begin
+        if (watch) begin
+            for (int s = 0; s < 4; s++) begin
+                if ($isunknown(ph_ch[s]))
+                    fail($sformatf("channel %0d phase unknown: %b", s, ph_ch[s]));
+                if (s != overlap_channel && $countones(ph_ch[s]) > 1)
+                    fail($sformatf("channel %0d has two phases high: %b", s, ph_ch[s]));
+            end
+        end
+    end
+
+    // frame place of every ring on every falling edge
     always @(negedge clk) begin
         #1;
+        stray = (rst_n && edges >= 3) ? stray_channels() : 4'd0;
         if (armed) begin
-            if (!in_step())
+            if (stray != 4'd0)
                 fail($sformatf("out of step: %h %h %h %h",
                                ring_ch[0], ring_ch[1], ring_ch[2], ring_ch[3]));
             edges_checked++;
-        end else if (rst_n && !in_step()) begin
+        end else if (stray != 4'd0) begin
             out_of_step = 1'b1;
         end
     end
 
-    // Wait for the next falling edge that samples sync high, require it
-    // within one frame of `since`, and check from there on.
-    task automatic arm_at_sync(input realtime since, input string what);
+    // The next sync edge must come within one frame of the disturbance,
+    // find the channels in `left` still out of place and put every channel
+    // back in step.
+    task automatic arm_at_sync(input realtime since, input logic [3:0] left,
+                               input string what);
         int periods;
         do @(negedge clk); while (!sync);
         periods = int'(($realtime - since) / PERIOD + 0.5);
         if (periods > 16) fail($sformatf("%s: next sync %0d periods later", what, periods));
         if (!out_of_step) fail($sformatf("%s: channels never out of step", what));
+        if (stray !== left)
+            fail($sformatf("%s: channels %b out of place before sync, expected %b",
+                           what, stray, left));
         if (periods > recover_max) recover_max = periods;
-        have_ref = 1'b0;
-        arm_t = $realtime;
+        overlap_channel = -1;
+        have_reference = 1'b0;
+        arm_time = $realtime;
         armed = 1'b1;
+        disturbances++;
     endtask
 
     task automatic disarm();
@@ -132,61 +145,84 @@ module tb_interleave;
         out_of_step = 1'b0;
     endtask
 
+    task automatic reset_with_late(input int late);
+        disarm();
+        rst_n = 1'b0;
+        late_channel = late;
+        repeat (2) @(negedge clk);
+        @(posedge clk);
+        #2 rst_n = 1'b1;
+    endtask
+
+    // A generate index must be constant in a hierarchical name, hence the case.
+    task automatic deposit_ring(input int s, input logic [15:0] value);
+        deposit = value;
+        case (s)
+            0: begin force channel[0].dut.ring = deposit; #1 release channel[0].dut.ring; end
+            1: begin force channel[1].dut.ring = deposit; #1 release channel[1].dut.ring; end
+            2: begin force channel[2].dut.ring = deposit; #1 release channel[2].dut.ring; end
+            3: begin force channel[3].dut.ring = deposit; #1 release channel[3].dut.ring; end
+        endcase
+    endtask
+
     task automatic run_frames(input int n);
         repeat (16 * n) @(negedge clk);
     endtask
 
     initial begin
-        #(1000 * PERIOD);
+        #(1500 * PERIOD);
         fail("timeout");
     end
 
     initial begin
         realtime t;
 
-        // Late release of each instance in turn.
+        // each channel released late in turn
         for (int late = 0; late < 4; late++) begin
-            disarm();
-            rst_n = 1'b0;
-            late_ch = late;
-            repeat (2) @(negedge clk);
-            @(posedge clk);
-            #2 rst_n = 1'b1;
-            // The late instance loads its token on the fourth falling edge.
+            reset_with_late(late);
             repeat (4) @(negedge clk);
             t = $realtime;
-            arm_at_sync(t, $sformatf("channel %0d released late", late));
+            arm_at_sync(t, 4'd1 << late, $sformatf("channel %0d released late", late));
             run_frames(1);
         end
-        late_ch = -1;
 
-        // Channel 1 loses its token just after a sync edge.
-        do @(negedge clk); while (!sync);
-        @(posedge clk);
-        disarm();
+        // each channel loses its token after a sync edge
+        for (int lost = 0; lost < 4; lost++) begin
+            do @(negedge clk); while (!sync);
+            @(posedge clk);
+            disarm();
+            t = $realtime;
+            deposit_ring(lost, 16'd0);
+            arm_at_sync(t, 4'd1 << lost, $sformatf("channel %0d lost its token", lost));
+            run_frames(1);
+        end
+
+        // channel 2 released late, then channel 1 loses its token
+        reset_with_late(2);
+        repeat (4) @(negedge clk);
         t = $realtime;
-        deposit = 16'd0;
-        force g_ch[1].u_pg.ring = deposit;
-        #1 release g_ch[1].u_pg.ring;
-        arm_at_sync(t, "channel 1 lost its token");
-        run_frames(1);
+        repeat (3) @(negedge clk);
+        @(posedge clk);
+        deposit_ring(1, 16'd0);
+        arm_at_sync(t, 4'b0110, "channel 2 released late, channel 1 lost its token");
+        run_frames(2);
+        late_channel = -1;
 
-        // Channel 3 gets a second token, 5 stages ahead of its own.
+        // channel 3 gets a second token 5 stages ahead and drops it itself
         repeat (6) @(negedge clk);
         @(posedge clk);
         disarm();
         t = $realtime;
-        deposit = ring_ch[3] | rotr(ring_ch[3], 11);
-        force g_ch[3].u_pg.ring = deposit;
-        #1 release g_ch[3].u_pg.ring;
-        arm_at_sync(t, "channel 3 got a second token");
+        overlap_channel = 3;
+        deposit_ring(3, ring_ch[3] | {ring_ch[3][10:0], ring_ch[3][15:11]});
+        arm_at_sync(t, 4'b0000, "channel 3 got a second token");
         run_frames(1);
         @(posedge clk);
 
-        if (ph0_checked < 6 * 4 - 6)
+        if (ph0_checked < disturbances * 4)
             fail($sformatf("only %0d ph[0] spacings checked", ph0_checked));
-        $display("PASS tb_interleave: 6 disturbances, back in step within %0d periods, %0d ph[0] spacings of 4 periods, %0d edges in step",
-                 recover_max, ph0_checked, edges_checked);
+        $display("PASS tb_interleave: %0d disturbances, back in step within %0d periods, %0d ph[0] spacings of 4 periods, %0d edges in step",
+                 disturbances, recover_max, ph0_checked, edges_checked);
         $finish;
     end
 
