@@ -2,9 +2,12 @@ RTL := rtl/phase_gen.sv rtl/phase_gen_cosim.sv
 RTL_TESTS := tb_tokens tb_reset tb_interleave
 RTL_RUNS := $(RTL_TESTS) cosim_smoke
 
-.PHONY: all rtl test-rtl clean
+.PHONY: all rtl stress-probes test test-rtl test-measure channel check clean
 
-all: rtl
+CELLS := circuit/core.sp circuit/sampler.sp circuit/bootstrap.sp circuit/driver.sp circuit/wells.sp
+CONFIGS := $(wildcard signoff/*.toml)
+
+all: rtl stress-probes
 
 # the ngspice decks load this path
 rtl: build/rtl/phase_gen_cosim.vvp
@@ -36,5 +39,28 @@ test-rtl: rtl $(RTL_TESTS:%=build/rtl/%.vvp)
 	if [ -n "$$misses" ]; then echo "test-rtl misses:$$misses"; exit 1; fi; \
 	echo "test-rtl passed: $(RTL_RUNS)"
 
+# terminal probes of every transistor in the stress deck, generated from the netlists
+stress-probes: build/stress/probes.ctl
+
+build/stress/probes.ctl: bench/stress.sp bench/fixture.sp bench/stress_probes.py circuit/channel.sp circuit/share.sp $(CELLS)
+	@mkdir -p $(@D)
+	python3 bench/stress_probes.py $(CELLS) --deck bench/stress.sp \
+	    --output $@ --save-output build/stress/save.ctl
+
+test-measure:
+	python3 -m pytest -q tests
+
+test: test-rtl test-measure
+
+# whole channel at the typical corner, figures printed
+channel: all
+	signoff sim signoff/channel.toml channel --corner tt
+
+check: all test
+	@for config in $(CONFIGS); do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    signoff run $$config || exit 1; \
+	done
+
 clean:
-	rm -rf build/rtl
+	rm -rf build/rtl build/stress

@@ -14,11 +14,12 @@ rsn sn inn 1k
 .control
 set num_threads=1
 save v(outp) v(outn) v(ph15) v(vdd) i(vdd)
-tran 50p 7.3u 0 1n
+tran 50p 7.4u 0 1n
 let vout = v(outp) - v(outn)
 let half = mean(v(vdd))/2
 
-* two settling frames, then one output sample 50 ns after each sharing phase
+* two settling frames, then one output sample 50 ns after each sharing phase; ph15 of
+* frame 0 falls at 512.5 ns, so the last sample lands at 7.36 us
 let frame = 0
 while frame < 16
   let edge = frame + 3
@@ -32,7 +33,7 @@ end
 * channel supply power over the sixteen frames, interface buffers excluded
 meas tran first when v(ph15)=$&half fall=2
 meas tran last when v(ph15)=$&half fall=18
-meas tran charge integ i(vdd) from=first to=last
+meas tran charge integ i(vdd) from=$&first to=$&last
 let power_uw = -charge/(last - first)*mean(v(vdd))*1e6
 echo "power_uw = $&power_uw"
 .endc

@@ -5,14 +5,15 @@ channel stress: largest terminal voltage of every transistor from discharged tap
 .include $ROOT/bench/fixture.sp
 
 * full-scale tone for four frames, full-scale dc with a reversal, then a 1.5 Vppd overload;
-* every change of segment has a 1 ns edge, at 1.725, 2.325 and 2.925 us
-* (pwl takes literal points only)
+* every change of segment has a 1 ns edge, at 1.725, 2.325 and 2.925 us. pwl() takes literal
+* points only and extrapolates its last segment, so each table ends on a flat point at 1 s.
 .param vcm=0.9 full=0.3 over=0.375 fin=1.09375e6
-bsp sp vss v = {vcm} + stimulus(time)
-bsn sn vss v = {vcm} - stimulus(time)
-.func stimulus(t) {full*sin(2*pi*fin*t)*pwl(t, 0, 1, 1.725u, 1, 1.726u, 0)
-+ + full*pwl(t, 0, 0, 1.725u, 0, 1.726u, 1, 2.325u, 1, 2.326u, -1, 2.925u, -1, 2.926u, 0)
-+ + over*sin(2*pi*fin*t)*pwl(t, 0, 0, 2.925u, 0, 2.926u, 1)}
+bsp sp vss v = {vcm} + {full}*sin(2*pi*{fin}*time)*pwl(time, 0, 1, 1.725u, 1, 1.726u, 0, 1, 0)
++ + {full}*pwl(time, 0, 0, 1.725u, 0, 1.726u, 1, 2.325u, 1, 2.326u, -1, 2.925u, -1, 2.926u, 0, 1, 0)
++ + {over}*sin(2*pi*{fin}*time)*pwl(time, 0, 0, 2.925u, 0, 2.926u, 1, 1, 1)
+bsn sn vss v = {vcm} - {full}*sin(2*pi*{fin}*time)*pwl(time, 0, 1, 1.725u, 1, 1.726u, 0, 1, 0)
++ - {full}*pwl(time, 0, 0, 1.725u, 0, 1.726u, 1, 2.325u, 1, 2.326u, -1, 2.925u, -1, 2.926u, 0, 1, 0)
++ - {over}*sin(2*pi*{fin}*time)*pwl(time, 0, 0, 2.925u, 0, 2.926u, 1, 1, 1)
 rsp sp inp 1k
 rsn sn inn 1k
 

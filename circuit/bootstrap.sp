@@ -1,12 +1,14 @@
 * bootstrapped gate generator, Cb stacked on ref while phi is high
 
-.subckt bootstrap ref gate body phi phib vdd vss k=1 cb=43 lp=1
+.subckt bootstrap ref gate body phi phib vdd vss k=1 cb=30 lp=1.5 chg=3
 
 * local inverter: the gate pull-down follows phi, not phib, to set the sampling instant
 xoffp off phi vdd vdd sky130_fd_pr__pfet_01v8 w={max(0.84,1.6*k)} l=0.15 ad={0.29*max(0.84,1.6*k)} as={0.29*max(0.84,1.6*k)} pd={2*max(0.84,1.6*k)+0.58} ps={2*max(0.84,1.6*k)+0.58}
 xoffn off phi vss vss sky130_fd_pr__nfet_01v8 w={max(0.42,0.8*k)} l=0.15 ad={0.29*max(0.42,0.8*k)} as={0.29*max(0.42,0.8*k)} pd={2*max(0.42,0.8*k)+0.58} ps={2*max(0.42,0.8*k)+0.58}
 
-* gate pull-down, cascoded by a vdd-gated device in its own p-well because gate reaches ref + a*vdd
+* gate pull-down, cascoded by a vdd-gated device in its own p-well because gate reaches ref + a*vdd;
+* the gate must be below ref + vth before the bottom plate moves, so this path stays fast
+* (at 1*k the body followed the top plate down while the switch still conducted: HD3 -70 dBc)
 xcas gate vdd mid mid sky130_fd_pr__nfet_01v8 w={max(0.42,2*k)} l=0.15 ad={0.29*max(0.42,2*k)} as={0.29*max(0.42,2*k)} pd={2*max(0.42,2*k)+0.58} ps={2*max(0.42,2*k)+0.58}
 xdis mid off vss vss sky130_fd_pr__nfet_01v8 w={max(0.42,2*k)} l=0.15 ad={0.29*max(0.42,2*k)} as={0.29*max(0.42,2*k)} pd={2*max(0.42,2*k)+0.58} ps={2*max(0.42,2*k)+0.58}
 
@@ -14,10 +16,14 @@ xdis mid off vss vss sky130_fd_pr__nfet_01v8 w={max(0.42,2*k)} l=0.15 ad={0.29*m
 xbot body phib vss vss sky130_fd_pr__nfet_01v8 w={max(0.42,0.5*k)} l=0.15 ad={0.29*max(0.42,0.5*k)} as={0.29*max(0.42,0.5*k)} pd={2*max(0.42,0.5*k)+0.58} ps={2*max(0.42,0.5*k)+0.58}
 xin body gate ref body sky130_fd_pr__nfet_01v8 w={max(0.42,1*k)} l=0.15 ad={0.29*max(0.42,1*k)} as={0.29*max(0.42,1*k)} pd={2*max(0.42,1*k)+0.58} ps={2*max(0.42,1*k)+0.58}
 
-* top plate: charged to vdd while off, passed to the gate while on
-* the long xpass limits the gate current, so the gate rises at about 1 V/ns
-xchg vdd gate top top sky130_fd_pr__pfet_01v8 w={max(0.42,1*k)} l=0.15 ad={0.29*max(0.42,1*k)} as={0.29*max(0.42,1*k)} pd={2*max(0.42,1*k)+0.58} ps={2*max(0.42,1*k)+0.58}
-xpass gate ctl top top sky130_fd_pr__pfet_01v8 w={max(0.42,1*k)} l={lp} ad={0.29*max(0.42,1*k)} as={0.29*max(0.42,1*k)} pd={2*max(0.42,1*k)+0.58} ps={2*max(0.42,1*k)+0.58}
+* top plate: charged to vdd while off, passed to the gate while on; xchg at 3*k keeps the
+* top plate within 1.98 V of the falling gate at turn-off
+xchg vdd gate top top sky130_fd_pr__pfet_01v8 w={max(0.42,chg*k)} l=0.15 ad={0.29*max(0.42,chg*k)} as={0.29*max(0.42,chg*k)} pd={2*max(0.42,chg*k)+0.58} ps={2*max(0.42,chg*k)+0.58}
+xpass gate ctl src top sky130_fd_pr__pfet_01v8 w={max(0.42,1*k)} l=0.15 ad={0.29*max(0.42,1*k)} as={0.29*max(0.42,1*k)} pd={2*max(0.42,1*k)+0.58} ps={2*max(0.42,1*k)+0.58}
+
+* xlim is always on, with Cb across its gate and source, and limits the gate current to a rise
+* of about 1 V/ns; a long pass device instead dumps its channel charge into the gate at turn-on
+xlim src body top top sky130_fd_pr__pfet_01v8 w={max(0.42,1*k)} l={lp} ad={0.29*max(0.42,1*k)} as={0.29*max(0.42,1*k)} pd={2*max(0.42,1*k)+0.58} ps={2*max(0.42,1*k)+0.58}
 
 * pass gate control: vdd while off, the bottom plate while on
 * xctlg keeps ctl on the bottom plate once it has risen above phi - vth

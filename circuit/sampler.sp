@@ -5,8 +5,8 @@
 xdrv ph phi phib vdd vss driver k={w/4}
 
 * one bootstrap per half, each in its own p-well tub
-xbsp inp gatep bodyp phi phib vdd vss bootstrap k={w/4} cb={43*max(0.25,w/4)}
-xbsn inn gaten bodyn phi phib vdd vss bootstrap k={w/4} cb={43*max(0.25,w/4)}
+xbsp inp gatep bodyp phi phib vdd vss bootstrap k={w/4} cb={30*max(0.25,w/4)}
+xbsn inn gaten bodyn phi phib vdd vss bootstrap k={w/4} cb={30*max(0.25,w/4)}
 
 * sampling switches, width in proportion to the tap capacitor
 xswp topp gatep inp bodyp sky130_fd_pr__nfet_01v8 w={w} l=0.15 ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}

@@ -7,8 +7,8 @@ xdrvs ph15 phis phibs vdd vss driver k=8.2
 xdrvr ph14 phir phibr vdd vss driver k=1
 
 * one output bootstrap per side, referenced to its output node; k=8.2 matches the summed switch width
-xbsp outp gatep bodyp phis phibs vdd vss bootstrap k=8.2 cb=225
-xbsn outn gaten bodyn phis phibs vdd vss bootstrap k=8.2 cb=225
+xbsp outp gatep bodyp phis phibs vdd vss bootstrap k=8.2 cb=140
+xbsn outn gaten bodyn phis phibs vdd vss bootstrap k=8.2 cb=140
 
 * output switches, positive side, sized with their taps
 xo0p t0p gatep outp bodyp sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -45,7 +45,7 @@ xo13n t13n gaten outn bodyn sky130_fd_pr__nfet_01v8 w=0.74 l=0.15 ad=0.2146 as=0
 xo14n t14n gaten outn bodyn sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output reset, bootstrapped from outn because a plain switch has no drive at 0.9 V and 1.62 V
-xbsr outn gater bodyr phir phibr vdd vss bootstrap k=1 cb=34
+xbsr outn gater bodyr phir phibr vdd vss bootstrap k=1 cb=21
 xrst outp gater outn bodyr sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends share
