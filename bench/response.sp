@@ -64,14 +64,51 @@ if late < 2e-9
 * opens as its gate falls through vcm plus about one threshold
   let last = 125e-9 + 15*400e-9
   let level = 0.9 + 0.45
-  foreach tap 0 1 2 3 4 5 6 8 9 10 11 12 13 14
-    meas tran opened when v(xdut.xtap$tap.gatep)=$&level fall=1 from=$&last
-    let instant = opened - last
-    echo "tap $tap $&instant"
-  end
+  meas tran opened when v(xdut.xtap0.gatep)=$&level fall=1 from=$&last
+  let instant = opened - last
+  echo "tap 0 $&instant"
+  meas tran opened when v(xdut.xtap1.gatep)=$&level fall=1 from=$&last
+  let instant = opened - last
+  echo "tap 1 $&instant"
+  meas tran opened when v(xdut.xtap2.gatep)=$&level fall=1 from=$&last
+  let instant = opened - last
+  echo "tap 2 $&instant"
+  meas tran opened when v(xdut.xtap3.gatep)=$&level fall=1 from=$&last
+  let instant = opened - last
+  echo "tap 3 $&instant"
+  meas tran opened when v(xdut.xtap4.gatep)=$&level fall=1 from=$&last
+  let instant = opened - last
+  echo "tap 4 $&instant"
+  meas tran opened when v(xdut.xtap5.gatep)=$&level fall=1 from=$&last
+  let instant = opened - last
+  echo "tap 5 $&instant"
+  meas tran opened when v(xdut.xtap6.gatep)=$&level fall=1 from=$&last
+  let instant = opened - last
+  echo "tap 6 $&instant"
   meas tran opened when v(xdut.xtap7.xsamp.gatep)=$&level fall=1 from=$&last
   let instant = opened - last
   echo "tap 7 $&instant"
+  meas tran opened when v(xdut.xtap8.gatep)=$&level fall=1 from=$&last
+  let instant = opened - last
+  echo "tap 8 $&instant"
+  meas tran opened when v(xdut.xtap9.gatep)=$&level fall=1 from=$&last
+  let instant = opened - last
+  echo "tap 9 $&instant"
+  meas tran opened when v(xdut.xtap10.gatep)=$&level fall=1 from=$&last
+  let instant = opened - last
+  echo "tap 10 $&instant"
+  meas tran opened when v(xdut.xtap11.gatep)=$&level fall=1 from=$&last
+  let instant = opened - last
+  echo "tap 11 $&instant"
+  meas tran opened when v(xdut.xtap12.gatep)=$&level fall=1 from=$&last
+  let instant = opened - last
+  echo "tap 12 $&instant"
+  meas tran opened when v(xdut.xtap13.gatep)=$&level fall=1 from=$&last
+  let instant = opened - last
+  echo "tap 13 $&instant"
+  meas tran opened when v(xdut.xtap14.gatep)=$&level fall=1 from=$&last
+  let instant = opened - last
+  echo "tap 14 $&instant"
 else
   echo "response: first phase at $&firstphase s, not 125 ns"
 end

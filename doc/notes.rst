@@ -19,19 +19,37 @@ Gate rise of 7.5 V/ns
 
 The first bootstrap passed Cb to the gate through a minimum-length PMOS, and the gate rose at
 7.5 V/ns. That defeats the slow rise that keeps the gate-drain voltage of a switch over a
-discharged tap within 1.98 V. The pass PMOS is now 1 um long. It limits the gate current and
-gives 1.4 V/ns at tt, 0.44 V/ns at ss_cold and 1.8 V/ns at ff_hot (core-sized bootstrap,
-DC input). A 1.5 um device gave 0.87 V/ns at tt but left the gate 70 mV short of its final
-value at the end of the 12.5 ns phase at ss_cold.
+discharged tap within 1.98 V. A long pass PMOS (1 to 1.5 um) slowed the rise but dumped its
+channel charge into the gate node at turn-on. The gate dipped 0.11 V below ground, so the top
+plate stood 1.91 V above it at tt. The pass PMOS is short again, and a second PMOS in series,
+1.5 um long and always on with Cb across its gate and source, limits the current. The gate
+now rises at 1.2 V/ns at tt, 0.45 V/ns at ss_cold and 1.4 V/ns at ff_hot (core-sized
+bootstrap, DC input), and dips 25 mV at turn-on.
+
+Stress at turn-off and the gate fall
+------------------------------------
+
+At turn-off the gate fell to ground in about 100 ps while the top plate still stood at the
+input plus the Cb voltage. The top-plate PMOS then saw 2.08 V from gate to source at tt. A
+three times wider top-plate charger brought it to 1.91 V. Halving the gate pull-down brought
+it lower but let the bottom plate, which is the switch body, follow the top plate down while
+the switch still conducted. The core's HD3 rose from -96 dBc to -70 dBc. The pull-down is back
+at full strength, and the bottom plate is now pulled to ground by phi rather than phib, in
+step with the gate. The turn-off peak is gone and the worst pair is top plate to gate at
+turn-on, which sits at vdd plus the 25 mV dip.
 
 Boost above 0.75
 ----------------
 
 With Cb of 80 fF per 4 um of switch the boost was 0.77 with the input at 1.2 V and 0.81 at
-0.6 V. The boost rises as the reference falls, because the junctions on the gate node lose
-capacitance. Cb is now 43 fF per 4 um, which gives 0.70 at 0.9 V and 27 C and 0.75 at 0.6 V at
-ss_cold. The output and reset bootstraps drive different loads and reached 0.79 and 0.75 at
-the same ratio. Their Cb was set from the measured boost (225 fF and 34 fF).
+0.6 V. The boost falls as the input rises, because part of the gate and top-plate parasitic
+is referred to ground and must be charged to the absolute gate voltage. Cb is now 30 fF per 4 um. At
+the core with 0.9 V in, the boost is 0.72 at tt. With the short pass device it is 0.67 at
+1.275 V and 0.78 at 0.525 V at tt, and 0.78 at 0.525 V at ss_cold, so the lowest inputs
+still exceed the plan's 0.75. A smaller Cb (24 fF) reached 0.755 there but left the gate
+unsettled at the end of the phase at ss_cold. The output and reset bootstraps drive other
+loads. Their Cb was set from the boost measured by the noise bench (0.75 at 0.9 V with 140 fF and
+21 fF).
 
 Pass gate control lagging at low temperature
 --------------------------------------------
@@ -59,8 +77,10 @@ Whole-channel run time
 
 With a 100 ps step limit the whole channel took about 150 s of CPU per microsecond, about
 18 minutes per channel run. The step limit is now 1 ns, which was 1.75 times faster on a
-400 ns run. Most time goes into the device model evaluation at the many switching edges of
-every period.
+400 ns run, and a channel run takes 8.2 CPU minutes. Most time goes into the device model
+evaluation at the many switching edges of every period. Device bypass (``.option bypass=1``)
+saved another 38% but moved the held samples by up to 46 uV and the channel SFDR from 92.3 to
+88.9 dB, so it is not used.
 
 ngspice limits met in the benches
 ---------------------------------
