@@ -31,12 +31,14 @@ results table of the README.
        (about 2.7 V) over a 0 V drain. A larger boost, the hold pedestal or a 1.5 Vppd
        input push the gate-drain voltage past 1.98 V.
      - serious
-     - The pass PMOS of every bootstrap is long (1 um), which limits the gate current to
-       a rise of about 1 V/ns, so the tap follows the gate. Cb is sized for a boost of
-       0.75 or less at the slow, cold corner with the MIM high. The switch body is the
-       bottom plate of Cb, so the gate never stands more than the Cb voltage above it.
+     - An always-on PMOS, 1.5 um long, in series with the pass device limits the gate
+       current, so the gate rises at about 1 V/ns at tt and the tap follows it. Cb is sized
+       from the measured boost (0.66 to 0.76 over the input range at tt). The switch body
+       is the bottom plate of Cb, which is pulled down with the gate at turn-off, so the
+       gate never stands more than the Cb voltage above it.
      - ``stress`` bench from discharged taps and outputs: full-scale tone, full-scale
-       DC reversal and 1.5 Vppd overload over ten frames
+       DC reversal and 1.5 Vppd overload over ten frames; ``boost`` bench for the boost
+       and rise rate at every corner
    * - R3
      - A reset release near a falling clock edge can leave the ring with no token or two
        tokens, and a plain ring never recovers.

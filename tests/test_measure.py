@@ -276,6 +276,79 @@ def test_post_stress(tmp_path):
     assert_fails(run("post_stress.py", "--vdd-from-env", folder=tmp_path))
 
 
+# sampled noise
+
+KT = 1.380649e-23 * 300.15
+
+
+def ideal_states():
+    states = {f"tap{k}": (math.sqrt(2 * KT / (c * 1e-15)), c * 1e-15)
+              for k, c in enumerate(measure.TAP_CAPS_FF[:8])}
+    states["share"] = (1e-9, 0.0)
+    states["reset"] = (1e-9, 0.0)
+    return states
+
+
+def test_output_noise_known_answer():
+    # kT/C on every tap, shared with weights Ci/Ctot, gives 2kT*CFIR/Ctot^2 differential
+    cfir = sum(measure.TAP_CAPS_FF) * 1e-15
+    expected = math.sqrt(2 * KT * cfir) / measure.TOTAL_CAP_F
+    assert measure.output_noise_vrms(ideal_states()) == pytest.approx(expected, rel=1e-4)
+
+    states = ideal_states()
+    states["share"] = (30e-6, 0.0)
+    assert measure.output_noise_vrms(states) == pytest.approx(math.hypot(expected, 30e-6), rel=1e-4)
+    states = ideal_states()
+    states["reset"] = (50e-6, 0.0)
+    weight = (measure.ADC_CAP_F + measure.OUTPUT_PARASITIC_F) / measure.TOTAL_CAP_F
+    assert measure.output_noise_vrms(states) == pytest.approx(math.hypot(expected, weight * 50e-6), rel=1e-4)
+
+
+def test_ktc_ratio_catches_an_open_switch():
+    assert all(ratio == pytest.approx(1.0) for _, ratio in measure.ktc_ratios(ideal_states(), 27.0))
+    states = ideal_states()
+    vrms, cap = states["tap3"]
+    states["tap3"] = (0.1 * vrms, cap)
+    with pytest.raises(ValueError, match="tap3"):
+        measure.ktc_ratios(states, 27.0)
+
+
+def test_weak_gates_either_order():
+    strong, weak = ("tap7p", 1.29, 1.30), ("sharep", 0.70, 1.34)
+    assert measure.weak_gates([strong, weak]) == ["sharep"]
+    assert measure.weak_gates([weak, strong]) == ["sharep"]
+    assert measure.weak_gates([("tap0p", 1.01, 1.10)]) == []
+
+
+def noise_log(states, gates):
+    return ([f"noise {name} {vrms:.6e} {cap:.6e}" for name, (vrms, cap) in states.items()]
+            + [f"vgs {name} {vgs} {boost}" for name, vgs, boost in gates])
+
+
+def test_post_noise(tmp_path):
+    gates = [("tap7p", 1.29, 1.29), ("reset", 1.34, 1.34)]
+    write_log(tmp_path, noise_log(ideal_states(), gates))
+    result = run("post_noise.py", folder=tmp_path, env={"SIGNOFF_TEMP": "27"})
+    cfir = sum(measure.TAP_CAPS_FF) * 1e-15
+    assert figures(result)["vn_uvrms"] == pytest.approx(
+        1e6 * math.sqrt(2 * KT * cfir) / measure.TOTAL_CAP_F, abs=0.01)
+
+    write_log(tmp_path, noise_log(ideal_states(), gates + [("tap2n", 0.4, 1.1)]))
+    assert_fails(run("post_noise.py", folder=tmp_path, env={"SIGNOFF_TEMP": "27"}))
+
+    states = ideal_states()
+    del states["share"]
+    write_log(tmp_path, noise_log(states, gates))
+    assert_fails(run("post_noise.py", folder=tmp_path, env={"SIGNOFF_TEMP": "27"}))
+
+    write_log(tmp_path, noise_log(ideal_states(), gates) + ["noise tap4 1e-4"])
+    assert_fails(run("post_noise.py", folder=tmp_path, env={"SIGNOFF_TEMP": "27"}))
+    write_log(tmp_path, noise_log(ideal_states(), []))
+    assert_fails(run("post_noise.py", folder=tmp_path, env={"SIGNOFF_TEMP": "27"}))
+    write_log(tmp_path, noise_log(ideal_states(), gates))
+    assert_fails(run("post_noise.py", folder=tmp_path))
+
+
 # stress probes
 
 def test_stress_probes_expand_cells(tmp_path):
