@@ -13,7 +13,8 @@ xcas gate vdd mid mid sky130_fd_pr__nfet_01v8 w={max(0.42,2*k)} l=0.15 ad={0.29*
 xdis mid off vss vss sky130_fd_pr__nfet_01v8 w={max(0.42,2*k)} l=0.15 ad={0.29*max(0.42,2*k)} as={0.29*max(0.42,2*k)} pd={2*max(0.42,2*k)+0.58} ps={2*max(0.42,2*k)+0.58}
 
 * bottom plate: to vss while off, to ref while on; it is also the switch body
-* xbot follows phi with the gate pull-down, so the top plate falls with the gate at turn-off
+* xbot follows phi with the gate pull-down, so the top plate falls with the gate at turn-off;
+* phib is no longer used inside, and the port stays for the driver interface
 xbot body off vss vss sky130_fd_pr__nfet_01v8 w={max(0.42,0.5*k)} l=0.15 ad={0.29*max(0.42,0.5*k)} as={0.29*max(0.42,0.5*k)} pd={2*max(0.42,0.5*k)+0.58} ps={2*max(0.42,0.5*k)+0.58}
 xin body gate ref body sky130_fd_pr__nfet_01v8 w={max(0.42,1*k)} l=0.15 ad={0.29*max(0.42,1*k)} as={0.29*max(0.42,1*k)} pd={2*max(0.42,1*k)+0.58} ps={2*max(0.42,1*k)+0.58}
 

@@ -58,6 +58,24 @@ At ss_cold the node that turns the pass PMOS on stopped 0.1 V above the bottom p
 pull-down had phi (vdd) on its gate and lost drive as the bottom plate rose to the input. A
 second NMOS gated by the boosted gate now holds that node on the bottom plate.
 
+Channel SFDR at ss_cold
+-----------------------
+
+The channel bench reads 56.2 dB at ss_cold (run A of the README), with the decimated output's
+HD3 at -56 dBc, against 89.4 dB at tt. At 1.62 V and -40 C the first charge share from Cb
+leaves the gate of a high input below the input plus one threshold, so the bottom-plate
+switch starts in weak inversion and the gate rises at 0.30 V/ns. The boost bench then gives
+0.87 V of gate drive at 1.275 V in. Two attempts were made and reverted:
+
+1. A 1 um current limiter left the core's rise at 0.31 V/ns at ss_cold, so the limiter is
+   not what slows the start. The same attempt doubled the minimum Cb of the small taps, which
+   raised their gate drive at 0.9 V in from 0.88 to 0.95 V to 1.04 to 1.14 V (noise bench at
+   ss_cold). The channel bench was not rerun with it.
+2. A PMOS from the input to the bottom plate, gated by the pass-gate control, was meant to lift
+   the bottom plate at high inputs. It lowered the boost at 1.275 V to 0.41 at tt.
+
+The row stays open for the corner work that follows.
+
 Noise analysis without outputs
 ------------------------------
 

@@ -40,11 +40,27 @@ below the table.
 
 | row | figure | limit | corner | source | run |
 |---|---|---|---|---|---|
-RESULTS
+| function_typical | channel SFDR 89.4 dB | at least 62 dB | tt | schematic | A |
+| function | channel SFDR 56.2 dB (ss_cold), 69.1 dB (ff_hot) | at least 60 dB | all | schematic | A, missed at ss_cold |
+| core_sfdr | core SFDR 77.8 dB worst (ss_cold, mismatch sample 1), 81.6 dB worst at tt | at least 62 dB | all, 3 mismatch samples | schematic | A |
+| core_sfdr_stretch | core SFDR 96.1 dB | at least 70 dB (stretch) | tt | schematic | A |
+| attenuation | 41.8 dB worst (tt, sample 1), 43.3 dB at ss_cold, 42.4 dB at ff_hot | at least 38 dB | all, 3 mismatch samples | schematic | A |
+| bandwidth | -0.30% against 1.7217 MHz | within 5% | tt | schematic | A |
+| noise | 57.9 uV (tt), 48.2 uV (ss_cold), 67.2 uV (ff_hot), a `.noise` estimate | at most 120 uV | all | schematic | A |
+| stress | 1.939 V (tt), 1.772 V (ss_cold), 2.187 V (ff_hot) | at most 1.98 V | all | schematic | A, missed at ff_hot |
+| power | analog supply alone 11.9 uW (channel bench); the power bench is not built | at most 150 uW | tt | schematic | A |
+| imd3, model_agreement | model not built | | | | |
+| logic_bench, logic_reset, flow_* | not built as signoff benches | | | | |
 
 Runs:
 
-RUNS
+- A: `signoff run signoff/channel.toml` on 2026-12-23, 18.6 minutes of wall time on 8 cores
+  (127 CPU minutes). Its mean time per run, one ngspice thread each: channel 9.6 minutes,
+  response 8.0, stress 5.9, noise 0.3 and core 0.2.
+- B: `signoff sim signoff/channel.toml boost --corner CORNER` at tt, ss_cold and ff_hot on
+  2026-12-23. The core bootstrap's boost at the 0.525 V and 1.275 V inputs is 0.756 and 0.657
+  at tt, 0.767 and 0.534 at ss_cold, and 0.694 and 0.574 at ff_hot. Its gate rises at
+  0.97 V/ns at tt, 0.30 V/ns at ss_cold and 1.04 V/ns at ff_hot.
 
 Rows that are not met, and parts that are not built yet, stand in `signoff/pending` with
 their figures and reasons. CI prints that list.
