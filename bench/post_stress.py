@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import math
-import os
 import sys
 
 import measure
@@ -10,14 +8,7 @@ import measure
 def supply_volts(args):
     if args.vdd is not None:
         return args.vdd
-    text = os.environ.get("SIGNOFF_VDD", "")
-    try:
-        vdd = float(text)
-    except ValueError:
-        raise ValueError(f"SIGNOFF_VDD is not a number: {text!r}") from None
-    if not math.isfinite(vdd):
-        raise ValueError(f"SIGNOFF_VDD is not a number: {text!r}")
-    return vdd
+    return measure.env_number("SIGNOFF_VDD")
 
 
 def read_totals(text):
