@@ -1,4 +1,4 @@
-# Namfir FIR sampler channel
+# FIR sampler channel
 
 One channel of a passive charge-sharing FIR anti-aliasing sampler for the receive baseband
 of a low-power radio, at transistor level on SKY130. The channel samples a differential
@@ -12,17 +12,20 @@ eight, come from P. Harpe, "A Compact 10b SAR ADC with Unit-Length Capacitors an
 FIR Filter", Section III.
 
 ```
-            +--------------------- channel ----------------------+
- inp  --1k--+--> sampler 0  (C0  = 19.2 fF pair) --+              |
- inn  --1k--+--> sampler 1  (C1  = 44.8 fF pair) --+              |
-            |      ...                             +--> share --+-+--> outp --| CADC
-            +--> core = sampler 7 (C7 = 243.2 fF)--+   (15 output |       outn --| CADC
-            |      ...                             |   switches,  |
-            +--> sampler 14 (C14 = 19.2 fF pair) --+   reset)     |
-            |        ^ ph0 .. ph14                   ^ ph14, ph15  |
-            +--------|-------------------------------|------------+
-                     |                               |
-  clk, rst_n, slot, sync --> phase_gen (16 phases) --+
+                 1 kOhm
+ source p/n ----/\/\---+----------------+-----------------------------+
+                       |                |                             |
+                 +-----v------+   +-----v------+           +-----v------+
+                 | sampler 0  |   | sampler 1  |   . . .   | sampler 14 |   tap 7 is the core
+                 | C0 pair    |   | C1 pair    |           | C14 pair   |
+                 +-----+------+   +-----+------+           +-----+------+
+                       | t0p/t0n        | t1p/t1n                | t14p/t14n
+                 +-----v----------------v------------------------v------+
+                 |  share: 15 output switches per side, reset switch    |
+                 +-------------------------+----------------------------+
+                                           | outp/outn
+                                           +----||---- CADC per side (ADC)
+ clk, rst_n, slot, sync --> phase_gen --> ph0 .. ph15 (ph0..ph14 to the samplers, ph14/ph15 to share)
 ```
 
 In phase i (0 to 14) tap i tracks the input and holds it at the falling edge of its phase.
@@ -117,7 +120,9 @@ what this needs and calls it):
 
     make check
 
-CI_TIME
+On this machine (8 cores) `.ci/run` on a clean clone with an empty HOME took 23.7 minutes
+of wall time and 163 CPU minutes on 2026-12-23. It ends with SIGNOFF OPEN, because the rows in
+`signoff/pending` are not met or not built, and prints that list.
 
 ## Documents
 
