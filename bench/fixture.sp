@@ -1,4 +1,4 @@
-* whole-channel fixture: clock, phase generator, interface buffers, supplies, dut and adc load
+* whole-channel fixture
 
 * supplies: the interface buffers have their own source, so the channel's current is read alone
 vdd vdd vss dc {vdd}
