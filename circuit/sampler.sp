@@ -4,7 +4,9 @@
 
 xdrv ph phi phib vdd vss driver k={w/4}
 
-* one bootstrap per half, each in its own p-well tub
+* one bootstrap per half, each in its own p-well tub; 30 fF of Cb per 4 um of switch gives a
+* boost of 0.72 at 0.9 V in, and the 0.25 floor keeps the small taps above 0.6 against the
+* fixed parasitics of their minimum-size devices
 xbsp inp gatep bodyp phi phib vdd vss bootstrap k={w/4} cb={30*max(0.25,w/4)}
 xbsn inn gaten bodyn phi phib vdd vss bootstrap k={w/4} cb={30*max(0.25,w/4)}
 

@@ -6,7 +6,8 @@
 xdrvs ph15 phis phibs vdd vss driver k=8.2
 xdrvr ph14 phir phibr vdd vss driver k=1
 
-* one output bootstrap per side, referenced to its output node; k=8.2 matches the summed switch width
+* one output bootstrap per side, referenced to its output node; k=8.2 matches the summed switch
+* width, and Cb of 140 fF (21 fF for the reset) gives a boost of 0.75 at 0.9 V
 xbsp outp gatep bodyp phis phibs vdd vss bootstrap k=8.2 cb=140
 xbsn outn gaten bodyn phis phibs vdd vss bootstrap k=8.2 cb=140
 
