@@ -25,7 +25,8 @@ results table of the README.
        for boosted and rail-to-rail devices. The phase bridges drive the buffers with
        300 ps edges. A filtered local rail for the drivers is the next step if the rail
        maximum stays above 1.98 V.
-     - ``stress`` bench at every corner (vmax_v, vmax_boosted_v, vmax_rail_v)
+     - ``stress`` bench at every corner (vmax_v, vmax_boosted_v, vmax_rail_v): 1.939 V
+       at tt, 2.187 V at ff_hot, where the row is open
    * - R2
      - With discharged taps at power-up, a fast gate rise puts the full boosted gate
        (about 2.7 V) over a 0 V drain. A larger boost, the hold pedestal or a 1.5 Vppd
@@ -57,7 +58,7 @@ results table of the README.
        corner measures. Every conducting switch's Vgs is printed and the bench fails when
        one lies more than 0.1 V below its measured boost. Each state is also compared
        with the kT/C of its capacitors.
-     - ``noise`` bench at every corner
+     - ``noise`` bench at every corner: 57.9 uV at tt, 67.2 uV at ff_hot
    * - R5
      - The CI estimate did not fit the 30-minute aim on a small machine. The response
        bench alone was a third of it.
@@ -97,7 +98,8 @@ results table of the README.
      - serious
      - The channel bench uses 468.75 kHz (3/16 of the frame rate). The second and third
        harmonics then land in the passband, in bins 6 and 7 of the 16-point record.
-     - ``channel`` bench
+     - ``channel`` bench: 89.4 dB at tt, 56.2 dB at ss_cold, where the function row
+       is open
    * - R11
      - The routed generator can delay some phases against others. With 150 ps on taps
        0, 4, 8 and 12 the attenuation drops to about 37 dB while every row passes,
