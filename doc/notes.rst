@@ -104,4 +104,15 @@ ngspice limits met in the benches
 ---------------------------------
 
 ``meas ... find v(a,b)`` is not accepted; the difference is formed with ``let`` first. The
-``pwl()`` function of a B source takes literal points only.
+``pwl()`` function of a B source takes literal points only. It also extrapolates its last
+segment, so the first stress run drove the input to 475 V and read 52 V on the dummies; each
+table now ends on a flat point at 1 s. ``foreach`` did not expand ``$tap`` inside a node name
+(``v(xdut.xtap$tap.gatep)``), so the response bench's tap instants are written out one by one.
+A ``meas`` bound written as ``from=first`` takes the word, not the vector, and gave zero
+charge; bounds are written ``from=$&first``.
+
+Channel bench too short
+-----------------------
+
+The first channel run stopped at 7.3 us, before the sixteenth sample. ph15 of frame 0 falls at
+512.5 ns, so the last sample lands at 7.36 us, and the run now ends at 7.4 us.
