@@ -1,7 +1,9 @@
 channel response: one input step per frame on each tap in turn, tap weights and sampling instants
 
+.include $ROOT/circuit/taps.sp
 .include $ROOT/circuit/channel.sp
 .include $ROOT/circuit/share.sp
+.include $ROOT/circuit/wells.sp
 .include $ROOT/bench/fixture.sp
 
 * ph0 of frame 0 rises 125 ns after the start: reset released at 60 ns, two synchronizer

@@ -1,7 +1,9 @@
 channel stress: largest terminal voltage of every transistor from discharged taps and outputs
 
+.include $ROOT/circuit/taps.sp
 .include $ROOT/circuit/channel.sp
 .include $ROOT/circuit/share.sp
+.include $ROOT/circuit/wells.sp
 .include $ROOT/bench/fixture.sp
 
 * full-scale tone for four frames, full-scale dc with a reversal, then a 1.5 Vppd overload;

@@ -116,3 +116,81 @@ Channel bench too short
 
 The first channel run stopped at 7.3 us, before the sixteenth sample. ph15 of frame 0 falls at
 512.5 ns, so the last sample lands at 7.36 us, and the run now ends at 7.4 us.
+
+Bootstrap rework for the cold, low-supply end
+---------------------------------------------
+
+The first bootstrap limited the gate rise with an always-on 1.5 um PMOS and reached only
+0.87 V of gate drive at 1.275 V in at ss_cold (boost 0.53). Its rate fell threefold from
+ff_hot to ss_cold. The rework keeps Cb stacked on the reference but changes four things.
+
+1. The rise is shaped by a high-resistance poly resistor (``res_high_po``, 20 um long) in series
+   with the pass PMOS, and a bypass PMOS in parallel with the resistor closes once the gate
+   stands about 0.8 V above the bottom plate. A small inverter in the boosted domain, with the
+   gate as input, drives the bypass.
+2. The pass control is latched by the gate itself and is set low at turn-on through a
+   cascode, because the control later rises to the top plate and a plain NMOS gated by phi
+   would then hold up to 3.2 V across its gate and drain.
+3. Turn-off is started by a MIM kick from the local inverter into the pass control. The
+   control rises by about three quarters of vdd, cuts the pass device and turns on the NMOS
+   that returns the gate into the bottom plate. The latch then holds the control on the top
+   plate.
+4. The bottom plate leaves the reference only after a poly-resistor and MOS-capacitor delay on
+   phib, in series with phib's own pull-down.
+
+Cb is 240 fF per 4 um of switch with a floor of 144 fF, and every tap's bootstrap device
+scale is at least half the core's, because the fixed parasitics of minimum devices do not scale.
+
+Kick too weak to flip the latch
+-------------------------------
+
+With a 20 fF kick capacitor the control rose only 0.9 V above the bottom plate at ss_cold, and
+a hold NMOS pulled it back before the return NMOS had pulled the gate down. The switch stayed
+on through the off phase, and the bottom-plate pull-down dragged the input to 1.13 V. The kick
+capacitor is now 40 fF times the bootstrap scale, never less than 40 fF, and the hold NMOS is
+1 um long. Scaling the kick capacitor with the device scale at first took the small taps
+down to 20 fF and repeated the failure for the 0.525 V input at tt, so the floor stays.
+
+Bottom plate driven above the input at turn-off
+-----------------------------------------------
+
+Returning the gate charge into the bottom plate first raised the plate 0.3 to 0.4 V above
+the input, because the plate's only path to the input is the NMOS gated by the falling gate.
+The forward-biased switch body kept the switch on, and the core read 48 to 55 dB at tt. The
+return NMOS is now 0.42 um by 0.3 um, so the gate falls at a rate the input NMOS can carry,
+and the input NMOS is a 3 um low-threshold device that stays on until the gate is within
+about 0.4 V of the plate. The core rose to 65 dB at tt.
+
+Top-plate charger pulling the plate down early
+----------------------------------------------
+
+The top-plate charger is gated by the switch gate, so it turned on as soon as the gate had
+fallen one PMOS threshold below the top plate. It then discharged the top plate into vdd
+while the switch still conducted, and the bottom plate followed it down. The charger is now
+a high-threshold PMOS.
+
+Control stuck below the bottom plate at high inputs
+---------------------------------------------------
+
+Without a hold device the pass control follows the bottom plate only as far as the set
+cascode allows, vdd less one threshold. Above about 1.1 V in, the kick then started from a
+lower level and the turn-off changed character, which showed as HD5 of -63 dB in the core at
+tt. A weak hold NMOS gated by the gate keeps the control on the bottom plate over the whole
+input range.
+
+Body release too early
+----------------------
+
+The bottom plate followed phib, which rises about 150 ps after phi falls, and at tt and ff_hot
+it left the input while the gate was still 0.4 V above it. A weak phib buffer delayed the
+edge but lifted phib to 2.29 V at ff_hot through its own Miller capacitance, so the driver is
+unchanged and the delay sits in the bootstrap (20 um of poly with a 2 um by 2 um MOS
+capacitor, about 0.5 ns at tt). The core's nominal SFDR rose from 62 dB to 76 dB at tt.
+
+Share block without output drive
+--------------------------------
+
+At k = 8.2 the share bootstraps first kept the fixed-size kick capacitor and set cascode of the
+tap bootstraps. The pass control, with 16 um of pass PMOS on it, was not kicked far enough,
+the output bootstraps stayed on and the outputs were pulled to ground. Every device that
+drives the pass control or the bypass now scales with the bootstrap.

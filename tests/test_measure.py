@@ -1,8 +1,10 @@
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +17,7 @@ PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 sys.path.insert(0, str(BENCH))
 
 import measure  # noqa: E402
+import post_taps  # noqa: E402
 
 CAPS = np.array(measure.TAP_CAPS_FF)
 TIMES = measure.ideal_times_s()
@@ -412,3 +415,143 @@ def test_stress_probes_in_ngspice(tmp_path):
     assert values["vmax_boosted_v"] == pytest.approx(2.3, abs=0.01)
     assert 1.79 < values["vmax_rail_v"] < 1.85
     assert "worst device x1.xsw.xm1 pair gb" in result.stdout
+
+
+# per-tap distortion
+
+def test_tap_harmonics_known_answer():
+    # in 16 frames the second harmonic of bin 3 sits in bin 6 and the third folds to bin 7
+    record = 0.02 + tone(16, 3, 0.6) + tone(16, 6, 0.6 * dbc(-71), 0.4) + tone(16, 9, 0.6 * dbc(-63), 1.2)
+    amplitude, (hd2, hd3) = post_taps.harmonics_dbc(record, 3)
+    assert amplitude == pytest.approx(0.6, rel=1e-9)
+    assert hd2 == pytest.approx(-71.0, abs=0.5)
+    assert hd3 == pytest.approx(-63.0, abs=0.5)
+
+    _, (hd2, hd3) = post_taps.harmonics_dbc(tone(16, 3) + 2 * tone(16, 9, dbc(-63), 1.2)
+                                            + tone(16, 6, dbc(-71), 0.4), 3)
+    assert hd3 == pytest.approx(-63.0 + 6.02, abs=0.05)
+    assert hd2 == pytest.approx(-71.0, abs=0.05)
+
+
+@pytest.mark.parametrize("record, bin_", [
+    (tone(16, 3) + tone(16, 5, 2.0), 3),
+    (np.where(np.arange(16) == 4, np.nan, tone(16, 3)), 3),
+    (tone(16, 4) + tone(16, 8, 0.01), 4),
+    (tone(16, 3), 8),
+    (tone(4, 1), 1),
+])
+def test_tap_harmonics_reject(record, bin_):
+    with pytest.raises(ValueError):
+        post_taps.harmonics_dbc(record, bin_)
+
+
+def tap_lines(records):
+    return [f"tap {tap} frame {frame} {value:.9e}"
+            for tap, record in enumerate(records) for frame, value in enumerate(record)]
+
+
+def tap_records():
+    return [tone(16, 3, 0.6) + tone(16, 9, 0.6 * dbc(-60 - tap), 0.7) + tone(16, 6, 0.6 * dbc(-80))
+            for tap in range(measure.TAP_COUNT)]
+
+
+def test_read_taps():
+    lines = tap_lines(tap_records())
+    records = post_taps.read_taps("\n".join(lines[::-1]), measure.TAP_COUNT, 16)
+    assert records.shape == (measure.TAP_COUNT, 16)
+    np.testing.assert_allclose(records, tap_records(), atol=1e-9)
+
+    for broken, reason in [
+        (lines[:40] + lines[41:], "missing"),
+        (lines + [lines[7]], "twice"),
+        (lines + ["tap 15 frame 0 0.1"], "outside"),
+        (lines[:-1] + ["tap 14 frame 15"], "garbled"),
+        (lines[:-1] + ["tap 14 frame 15 slipped 7.29e-06"], "garbled"),
+        (lines[:-1] + ["tap 14 frame x 0.1"], "garbled"),
+        (lines[:-1] + ["tap 14 frame 15 nan"], "garbled"),
+    ]:
+        with pytest.raises(ValueError, match=reason):
+            post_taps.read_taps("\n".join(broken), measure.TAP_COUNT, 16)
+
+
+def test_post_taps(tmp_path):
+    write_log(tmp_path, tap_lines(tap_records()))
+    result = run("post_taps.py", "--bin", 3, "--frames", 16, folder=tmp_path)
+    assert figures(result) == pytest.approx({"hd2_worst_dbc": -80.0, "hd3_worst_dbc": -60.0}, abs=0.5)
+    assert "worst hd3 at tap 0" in result.stdout
+    rows = [line.split() for line in result.stdout.splitlines() if re.fullmatch(r" *\d+ .*", line)]
+    assert [int(row[0]) for row in rows] == list(range(measure.TAP_COUNT))
+    assert float(rows[14][3]) == pytest.approx(-74.0, abs=0.5)
+
+    lines = tap_lines(tap_records())
+    for broken in (lines[:-1], lines[:-1] + ["tap 14 frame 15 0.1 V"], []):
+        write_log(tmp_path, broken)
+        assert_fails(run("post_taps.py", "--bin", 3, "--frames", 16, folder=tmp_path))
+    (tmp_path / "run.log").unlink()
+    assert_fails(run("post_taps.py", "--bin", 3, "--frames", 16, folder=tmp_path))
+
+
+# tap table
+
+def spice_params(path):
+    values = {}
+    for line in path.read_text().splitlines():
+        if line.startswith(".param"):
+            values.update(item.split("=", 1) for item in line.split()[1:])
+    return values
+
+
+def tap_table():
+    raw = spice_params(ROOT / "circuit" / "taps.sp")
+
+    def value(name):
+        text = raw[name]
+        return value(text[1:-1]) if text.startswith("{") else float(text)
+
+    return [(value(f"tap{tap}_width"), value(f"tap{tap}_side")) for tap in range(measure.TAP_COUNT)]
+
+
+def test_tap_table():
+    table = tap_table()
+    assert table == table[::-1]
+
+    # tap 7 is the core, which keeps its own copy of the row
+    core = (ROOT / "circuit" / "core.sp").read_text()
+    width, side = table[7]
+    assert re.search(rf"(?m)^xsamp .* sampler w={width:g}$", core)
+    assert len(re.findall(rf"(?m)^xc7[pn] .* w={side:g} l={side:g}$", core)) == 2
+
+    # kit nominal mim: 2 fF/um2 and 0.15 um of edge growth
+    caps = [2.0 * (side + 0.15) ** 2 for _, side in table]
+    np.testing.assert_allclose(caps, measure.TAP_CAPS_FF, rtol=2e-3)
+
+
+@pytest.mark.parametrize("name", ["circuit/channel.sp", "circuit/share.sp", "bench/noise.sp"])
+def test_tap_sizes_come_from_the_table(name):
+    sized = re.compile(r"(?m)^x\S* .*\b(sampler|sampler_wells|sky130_fd_pr__cap_mim_m3_1|tracking)\b.*$"
+                       r"|^xo\d+[pn]? .*$")
+    lines = [match[0] for match in sized.finditer((ROOT / name).read_text())]
+    assert lines
+    literal = [line for line in lines if re.search(r"\b(w|side)=[\d.]", line)
+               or "cap_mim" in line and re.search(r"\bl=[\d.]", line)]
+    assert literal == []
+
+
+# extra configuration
+
+def test_extra_config_copies_the_channel():
+    def load(name):
+        return tomllib.loads((ROOT / name).read_text())
+
+    extra, channel, limits = load("bench/extra.toml"), load("signoff/channel.toml"), load("signoff/channel.limits.toml")
+    assert "include" not in extra
+    corners = {corner["name"]: corner for corner in extra["corner"]}
+    for corner in limits["corner"]:
+        assert corners[corner["name"]] == corner
+    for corner in corners.values():
+        assert corner.get("res") == corner.get("cap")
+    assert extra["library"] == channel["library"]
+    assert extra["cell"] == channel["cell"]
+    core = {bench["name"]: bench for bench in channel["bench"]}["core"]
+    assert {bench["name"]: bench for bench in extra["bench"]}["core"] == core
+    assert not {bench["name"] for bench in channel["bench"]} & {"taps"}
