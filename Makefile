@@ -7,7 +7,7 @@ RTL_RUNS := $(RTL_TESTS) cosim_smoke
 CELLS := circuit/core.sp circuit/sampler.sp circuit/bootstrap.sp circuit/driver.sp circuit/wells.sp
 CONFIGS := $(wildcard signoff/*.toml)
 
-all: rtl stress-probes
+all: rtl stress-probes layout
 
 # the ngspice decks load this path
 rtl: build/rtl/phase_gen_cosim.vvp
@@ -64,3 +64,34 @@ check: all test
 
 clean:
 	rm -rf build/rtl build/stress
+
+# benches outside CI, from a configuration kept out of signoff/
+EXTRA := bench/extra.toml
+TAP_CORNERS := tt,ss_cold,ff_hot
+CROSSINGS := ss_hot,ff_cold,ff_hot_low_vdd,ss_cold_rescap_low,ff_hot_rescap_high
+
+.PHONY: tap-breakdown crossings
+
+# HD2 and HD3 of every tap's own 16-frame record, three runs at once
+tap-breakdown: rtl
+	@status=0; \
+	signoff sim $(EXTRA) taps --corner $(TAP_CORNERS) -j 3 || status=$$?; \
+	for corner in $$(echo $(TAP_CORNERS) | tr , ' '); do \
+	    table=build/signoff/extra.sim.taps/spec/taps/$$corner/post.log; \
+	    echo "taps at $$corner"; \
+	    cat $$table || status=1; \
+	done; \
+	exit $$status
+
+# core SFDR and bootstrap drive at the crossings, one line per bench and corner
+crossings:
+	signoff sim $(EXTRA) core boost --corner $(CROSSINGS) -j 3
+
+# the core's layout from Magic's device generators; always redrawn, as it takes a second
+.PHONY: layout layout-png
+layout:
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl < /dev/null
+
+layout-png: layout
+	klayout -zz -r layout/core_png.py

@@ -3,7 +3,8 @@ Design review
 
 The plan of the channel was reviewed before design work by reading and hand calculation,
 without circuit simulation. A second reading of the plan and the specification added
-R10 to R12. Each row gives the failing case, its severity, the fix and the test or run
+R10 to R12. A review of the first build, with its waveforms, added R13 to R17, and a review of
+the changed bootstrap rules added R18 to R22. Each row gives the failing case, its severity, the fix and the test or run
 that covers it. Figures quoted in the last column come from the runs named in the
 results table of the README.
 
@@ -120,3 +121,72 @@ results table of the README.
      - Icarus testbench ``tb_interleave``: four instances with a late release, a lost
        token and an extra token, back in step after one sync; shared synchronizer
        listed as pending
+   * - R13
+     - At ss_cold the mid-size taps distorted when they sampled (tap 3 HD3 -56.6 dBc), because a
+       scaled-down bootstrap lost boost and speed against fixed parasitics.
+     - serious
+     - Every bootstrap has at least half the core's device scale and at least 168 fF of Cb.
+       The rise is shaped by a poly resistor and bypassed once risen.
+     - ``channel`` bench at every corner (run C): 66.5, 69.4 and 74.8 dB at tt, ss_cold and
+       ff_hot; ``make tap-breakdown`` for each tap's HD2 and HD3
+   * - R14
+     - The boost of 0.75 left the pass PMOS with too little drive at ss_cold, and the boost
+       fell with the input.
+     - serious
+     - Cb of 280 fF per 4 um of switch gives a boost of 0.85 to 0.91 that is flat over the
+       input. The pass control swings between the plates, so the pass PMOS sees the full Cb
+       voltage.
+     - ``boost`` bench (run D): 0.835 to 0.915 for the core and the smallest tap, gate past the
+       input 1.21 ns after the edge and 99.92% settled at mid-phase at ss_cold
+   * - R15
+     - At ff_hot the outputs lost about 120 fC per frame when ph15 fell, and the output
+       bootstrap's control dipped below ground.
+     - serious
+     - Two-step turn-off in every bootstrap: the gate returns into the bottom plate while the
+       plate is still on the output, then plate and gate go to vss together.
+     - ``channel`` bench prints output_cm_v and the steps at the ph15 edge: +3.5 to +4.5 mV
+       (run C); the common mode is 0.745 V at tt, an open item
+   * - R16
+     - Driver first nodes undershoot ground at ff_hot and rail devices exceed 1.98 V.
+     - serious
+     - Not changed in this build; the filtered local rail is the next step.
+     - ``stress`` bench: rail devices 2.0665 V at ff_hot (run C), row open
+   * - R17
+     - The core schematic held ideal wire capacitors and non-kit well diodes, which LVS
+       refuses.
+     - serious
+     - The core and its sampler carry no ideal element; the other taps get their well
+       estimates from a separate subcircuit.
+     - ``signoff/core.toml``: LVS match and zero DRC errors; the extracted body well
+       carries 32.4 fF to vdd against 12.7 fF from the estimate
+   * - R18
+     - Pulling a gate at Vin + a*vdd to ground puts up to 3.16 V across the pass and charger
+       devices.
+     - serious
+     - A MIM kick from the local inverter lifts the pass control, which cuts the pass PMOS and
+       turns on the NMOS that returns the gate into the bottom plate. The control is then
+       latched on the top plate, so it leaves the vdd rail while the top plate does.
+     - ``stress`` bench at every corner; the boosted devices are not yet within 1.93 V
+   * - R19
+     - The gate pull-down cascode sees 2.7 V while the gate falls from 3.1 V.
+     - serious
+     - The cascode to vss conducts only in the second step, once the gate is on the plate.
+     - ``stress`` bench, worst device printed
+   * - R20
+     - A series shaping element delays the settled gate behind a falling input.
+     - serious
+     - The shaping resistor has a PMOS bypass that a small inverter in the boosted domain
+       closes once the gate stands about 0.8 V above the plate.
+     - ``boost`` bench: lag 15 to 23 ps for the core behind a 0.6 V/ns fall (run D)
+   * - R21
+     - The output bootstraps sent their switches' gate charge to vss.
+     - serious
+     - The gate charge returns to the output in the first step. The bottom-plate net is still
+       large at k = 8.2.
+     - ``channel`` bench: output steps +3.5 to +4.5 mV, common mode 0.733 to 0.759 V (run C)
+   * - R22
+     - The body could return to vss while the switch still conducted.
+     - minor
+     - The plate leaves the reference only after a poly-resistor and MOS-capacitor delay on
+       phib.
+     - ``core`` bench: 64.5 dB worst over corners and mismatch on the schematic (run C)

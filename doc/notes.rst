@@ -194,3 +194,39 @@ At k = 8.2 the share bootstraps first kept the fixed-size kick capacitor and set
 tap bootstraps. The pass control, with 16 um of pass PMOS on it, was not kicked far enough,
 the output bootstraps stayed on and the outputs were pulled to ground. Every device that
 drives the pass control or the bypass now scales with the bootstrap.
+
+Pass control below ground at turn-on
+------------------------------------
+
+The turn-off kick capacitor also kicks the pass control down when the local inverter's
+output falls at turn-on. In the share bootstraps the control reached about -0.45 V, and the set
+cascode read 2.43 V from gate to drain at ff_hot (stress bench). The local inverter's NMOS is now
+2 um long, so its output falls slowly and the set path keeps the control on the bottom plate.
+That moved the worst device to the inverter itself: in the output reset bootstrap its output
+is pulled below ground through the kick capacitor, and its PMOS reads 2.2749 V (ff_hot) and
+2.1106 V (tt) from drain to source. The rail devices reach 2.0665 V at ff_hot. Two attempts on
+the boosted side are recorded above and here (the weak phib buffer and the slow inverter
+fall). The filtered local rail of the rail-device steps has not been tried yet, so the stress
+row stays open.
+
+Output common mode
+------------------
+
+The channel's output common mode settles at 0.745 V at tt, 0.733 V at ss_cold and 0.759 V at
+ff_hot (run C of the README), not at the input's 0.9 V. The output bootstraps now return their
+switches' gate charge to the output, and the outputs step up by 3 to 5 mV when ph15 falls. The
+remaining loss is the bottom-plate net of each output bootstrap (body well, the 24.6 um input
+NMOS and the set devices), which is charged from the output at every sharing phase and
+discharged to ground afterwards. That net is still large at k = 8.2.
+
+Extracted core below the core SFDR limit
+----------------------------------------
+
+The drawn core passes DRC and LVS, but its extracted netlist reads 55.7 dB worst at tt against
+62 (tt 60.2, 55.7 and 60.3 dB, ss_cold 68.5, 64.8 and 68.7 dB, ff_hot 59.0, 63.7 and 57.1 dB over
+the three mismatch samples). Scaling the extracted capacitance on the pass control showed the
+cause: at 25% of it the core reads 62.7 dB, at none 70.6 dB. Wire capacitance on that node
+divides the kick, so the control rises less far above the bottom plate and the gate return
+depends more on the input. The first layout attempt brought the node from about 25 fF to about
+9 fF with a short private wire. The next step is a larger kick capacitor in the schematic, so
+the kick no longer depends on a few femtofarads of wire.

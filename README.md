@@ -37,33 +37,51 @@ a DC gain just under 0.5.
 ## Results
 
 Figures from the schematic (transistors, kit models, junction areas and estimated wire
-loads), with the phase generator running in Icarus under ngspice. No block is drawn yet, and
-the model and the power bench are not built. Each figure names its run, which is listed
-below the table.
+loads) unless the source says extracted, with the phase generator running in Icarus under
+ngspice. The model and the power bench are not built. Each figure names its run, listed below
+the table.
 
 | row | figure | limit | corner | source | run |
 |---|---|---|---|---|---|
-| function_typical | channel SFDR 89.4 dB | at least 62 dB | tt | schematic | A |
-| function | channel SFDR 56.2 dB (ss_cold), 69.1 dB (ff_hot) | at least 60 dB | all | schematic | A, missed at ss_cold |
-| core_sfdr | core SFDR 77.8 dB worst (ss_cold, mismatch sample 1), 81.6 dB worst at tt | at least 62 dB | all, 3 mismatch samples | schematic | A |
-| core_sfdr_stretch | core SFDR 96.1 dB | at least 70 dB (stretch) | tt | schematic | A |
-| attenuation | 41.8 dB worst (tt, sample 1), 43.3 dB at ss_cold, 42.4 dB at ff_hot | at least 38 dB | all, 3 mismatch samples | schematic | A |
-| bandwidth | -0.30% against 1.7217 MHz | within 5% | tt | schematic | A |
-| noise | 57.9 uV (tt), 48.2 uV (ss_cold), 67.2 uV (ff_hot), a `.noise` estimate | at most 120 uV | all | schematic | A |
-| stress | 1.939 V (tt), 1.772 V (ss_cold), 2.187 V (ff_hot) | at most 1.98 V | all | schematic | A, missed at ff_hot |
-| power | analog supply alone 11.9 uW (channel bench); the power bench is not built | at most 150 uW | tt | schematic | A |
+| function_typical | channel SFDR 66.5 dB | at least 62 dB | tt | schematic | C |
+| function | channel SFDR 66.5 dB (tt), 69.4 dB (ss_cold), 74.8 dB (ff_hot) | at least 60 dB | all | schematic | C |
+| core_sfdr | 64.5 dB worst (ff_hot, mismatch sample 3) | at least 62 dB | all, 3 mismatch samples | schematic | C |
+| core_sfdr (drawn core) | 55.7 dB worst (tt, sample 2), missed | at least 62 dB | all, 3 mismatch samples | extracted | E |
+| core_sfdr_stretch | 76.4 dB | at least 70 dB (stretch) | tt | schematic | C |
+| attenuation | 41.2 dB worst (ff_hot, sample 3) | at least 38 dB | all, 3 mismatch samples | schematic | C |
+| bandwidth | -0.29% against 1.7217 MHz | within 5% | tt | schematic | C |
+| noise | 57.2 uV (tt), 47.2 uV (ss_cold), 66.7 uV (ff_hot), a `.noise` estimate | at most 120 uV | all | schematic | C |
+| stress | 2.111 V (tt), 1.944 V (ss_cold), 2.275 V (ff_hot), missed | at most 1.98 V | all | schematic | C |
+| power | analog supply alone 34.0 uW (channel bench); the power bench is not built | at most 150 uW | tt | schematic | C |
 | imd3, model_agreement | model not built | | | | |
 | logic_bench, logic_reset, flow_* | not built as signoff benches | | | | |
 
+The output common mode, which the ADC must accept, is 0.745 V at tt, 0.733 V at ss_cold and
+0.759 V at ff_hot (run C). It sits below the 0.9 V input common mode because each output
+bootstrap's bottom-plate net is charged from its output at every sharing phase. The
+differential DC gain is just under 0.5.
+
+The drawn core (tap 7 sampler, its driver and the C7 pair) covers 8852 um2 and carries
+623 fF of extracted wiring capacitance (run E). Its layout passes DRC in KLayout and Magic
+with zero errors and matches its schematic in LVS.
+
+![core layout](doc/core_layout.png)
+
 Runs:
 
-- A: `signoff run signoff/channel.toml` on 2026-12-23, 18.6 minutes of wall time on 8 cores
-  (127 CPU minutes). Its mean time per run, one ngspice thread each: channel 9.6 minutes,
-  response 8.0, stress 5.9, noise 0.3 and core 0.2.
-- B: `signoff sim signoff/channel.toml boost --corner CORNER` at tt, ss_cold and ff_hot on
-  2026-12-23. The core bootstrap's boost at the 0.525 V and 1.275 V inputs is 0.756 and 0.657
-  at tt, 0.767 and 0.534 at ss_cold, and 0.694 and 0.574 at ff_hot. Its gate rises at
-  0.97 V/ns at tt, 0.30 V/ns at ss_cold and 1.04 V/ns at ff_hot.
+- C: `signoff run signoff/channel.toml` on 2026-12-23 with the circuits of this revision.
+- D: `signoff sim signoff/channel.toml boost --corner CORNER` at tt, ss_cold and ff_hot on
+  2026-12-23. The boost of the core and the smallest tap lies between 0.886 and 0.892 at tt,
+  0.909 and 0.915 at ss_cold and 0.835 and 0.853 at ff_hot, flat over inputs of 0.525, 0.9 and
+  1.275 V. At ss_cold the gate passes the input 1.21 ns after the phase edge and is within
+  0.1% of its final drive by mid-phase. The core's settled gate lags a 0.6 V/ns fall by
+  15 to 22 ps.
+- E: `signoff run signoff/core.toml` on 2026-12-23: DRC, LVS and extraction pass, the
+  planted layout fault is caught by LVS, and core_sfdr on the extracted core is missed.
+
+`make channel` runs the whole channel at tt and prints nothing until the run ends, about
+10 minutes later. `make tap-breakdown` and `make crossings` run benches that CI does not run,
+from `bench/extra.toml`.
 
 Rows that are not met, and parts that are not built yet, stand in `signoff/pending` with
 their figures and reasons. CI prints that list.
@@ -75,12 +93,14 @@ their figures and reasons. CI prints that list.
 | phase generator | `rtl/phase_gen.sv` | clk, rst_n, slot[1:0], sync, ph[15:0] |
 | d_cosim wrapper | `rtl/phase_gen_cosim.sv` | in[4:0] = {sync, slot, rst_n, clk}, out[15:0] = ph |
 | driver | `circuit/driver.sp` | ph, phi, phib, vdd, vss |
-| bootstrap | `circuit/bootstrap.sp` | ref, gate, body, phi, phib, vdd, vss |
-| sampler | `circuit/sampler.sp` | inp, inn, topp, topn, ph, vdd, vss |
+| bootstrap | `circuit/bootstrap.sp` | ref, gate, body, top, phi, phib, vdd, vss |
+| sampler | `circuit/sampler.sp` | inp, inn, topp, topn, ph, vdd, vss, bodyp, bodyn, cbp, cbn |
 | core | `circuit/core.sp` | inp, inn, topp, topn, ph, vdd, vss |
 | share | `circuit/share.sp` | t0p .. t14p, t0n .. t14n, outp, outn, ph14, ph15, vdd, vss |
 | channel | `circuit/channel.sp` | inp, inn, outp, outn, ph0 .. ph15, vdd, vss |
 | well junctions | `circuit/wells.sp` | isolated p-well and deep n-well diodes |
+| tap table | `circuit/taps.sp` | switch width and MIM side of every tap |
+| core layout | `layout/core.tcl` | Magic script, written to build/layout/core.gds by `make layout` |
 
 The phase generator is a self-correcting one-hot ring that advances on the falling clock
 edge. Each phase is its ring stage gated with the high half of the clock. The reset release
