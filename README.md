@@ -140,10 +140,9 @@ what this needs and calls it):
 
     make check
 
-On this machine (8 cores) `.ci/run` on a clean clone with an empty HOME took 23.1 and 23.7
-minutes of wall time in two runs on 2026-12-23, about 163 CPU minutes each. It ends with
-SIGNOFF OPEN, because the rows in `signoff/pending` are not met or not built, and prints that
-list.
+On this machine (8 cores) `.ci/run` on a clean clone with an empty HOME took 24.1 minutes of
+wall time on 2026-12-23 (1443 s). It ends with SIGNOFF OPEN for both configurations, because
+the rows in `signoff/pending` are not met or not built, and prints that list.
 
 ## Documents
 
