@@ -1,5 +1,10 @@
 boost: gate drive of the core and the smallest tap at three inputs, turn-on time, settling and lag
 
+* the tap samplers are schematics; the core comes from the configuration, extracted
+.include $ROOT/circuit/sampler.sp
+.include $ROOT/circuit/bootstrap.sp
+.include $ROOT/circuit/driver.sp
+
 * dc inputs through 1 kOhm; the second pair of each size tracks 0.9 V and a 0.6 V/ns fall
 vhi hi vss 1.275
 vlo lo vss 0.525

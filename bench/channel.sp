@@ -1,6 +1,9 @@
 channel sfdr: whole channel with its phase generator, 468.75 kHz tone at 1.2 Vppd
 
 .include $ROOT/circuit/taps.sp
+.include $ROOT/circuit/sampler.sp
+.include $ROOT/circuit/bootstrap.sp
+.include $ROOT/circuit/driver.sp
 .include $ROOT/circuit/channel.sp
 .include $ROOT/circuit/share.sp
 .include $ROOT/circuit/wells.sp

@@ -1,6 +1,9 @@
 channel noise: .noise estimate of the sampled kT/C in the tracking, reset and sharing states
 
 .include $ROOT/circuit/taps.sp
+.include $ROOT/circuit/sampler.sp
+.include $ROOT/circuit/bootstrap.sp
+.include $ROOT/circuit/driver.sp
 .include $ROOT/circuit/channel.sp
 .include $ROOT/circuit/share.sp
 .include $ROOT/circuit/wells.sp

@@ -1,6 +1,9 @@
 channel stress: largest terminal voltage of every transistor from discharged taps and outputs
 
 .include $ROOT/circuit/taps.sp
+.include $ROOT/circuit/sampler.sp
+.include $ROOT/circuit/bootstrap.sp
+.include $ROOT/circuit/driver.sp
 .include $ROOT/circuit/channel.sp
 .include $ROOT/circuit/share.sp
 .include $ROOT/circuit/wells.sp

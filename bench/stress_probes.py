@@ -261,8 +261,9 @@ class Netlist:
 # hierarchy
 
 class Expansion:
-    def __init__(self, netlist, cell_library, leave_cells_out):
+    def __init__(self, netlist, cell_library, leave_cells_out, drawn=()):
         self.netlist = netlist
+        self.drawn = set(drawn)
         self.cell_library = cell_library
         self.leave_cells_out = leave_cells_out
         self.cells = None
@@ -273,7 +274,7 @@ class Expansion:
 
     def run(self, instances):
         for instance in instances:
-            self.walk(instance, "", None, ())
+            self.walk(instance, "", None, (), False)
         if not self.transistors:
             raise NetlistError("no transistor found below the top")
         return self
@@ -305,7 +306,9 @@ class Expansion:
             raise NetlistError(f"{cell} is not in {self.cell_library}")
         return self.cells[cell]
 
-    def walk(self, instance, prefix, ports, stack):
+    # Below a drawn cell the extracted netlist is flat, and its nets carry the schematic's
+    # path joined with underscores (xsamp_xbsp_ctl), as the layout labels them.
+    def walk(self, instance, prefix, ports, stack, flat):
         path = prefix + instance.name
         nodes = tuple(self.resolve(node, prefix, ports) for node in instance.nodes)
         cell = instance.cell
@@ -336,8 +339,9 @@ class Expansion:
         if cell.startswith(CELL_PREFIX):
             self.expanded_cells += 1
         inner = dict(zip(subckt.ports, nodes))
+        separator = "_" if flat else "."
         for child in subckt.instances:
-            self.walk(child, path + ".", inner, stack + (cell,))
+            self.walk(child, path + separator, inner, stack + (cell,), flat or cell in self.drawn)
 
 
 # probes
@@ -407,6 +411,8 @@ def main():
                         help="variable for .include paths, ahead of the environment")
     parser.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT", ""),
                         help="PDK root for the standard-cell SPICE (default $PDK_ROOT)")
+    parser.add_argument("--drawn", action="append", default=[], metavar="CELL",
+                        help="cell simulated from its extracted layout, whose inner nets are flat")
     parser.add_argument("--leave-cells-out", action="store_true",
                         help="list standard cells as unprobed instead of expanding them")
     args = parser.parse_args()
@@ -427,7 +433,8 @@ def main():
     if not instances:
         raise NetlistError("no top instance found")
 
-    expansion = Expansion(netlist, Path(args.pdk_root) / CELL_LIBRARY, args.leave_cells_out)
+    expansion = Expansion(netlist, Path(args.pdk_root) / CELL_LIBRARY, args.leave_cells_out,
+                          [cell.lower() for cell in args.drawn])
     text = fragment(expansion.run(instances), source)
 
     if args.save_output:

@@ -1,6 +1,9 @@
 tap breakdown: every tap's held sample of a 468.75 kHz tone at 1.2 Vppd, whole channel
 
 .include $ROOT/circuit/taps.sp
+.include $ROOT/circuit/sampler.sp
+.include $ROOT/circuit/bootstrap.sp
+.include $ROOT/circuit/driver.sp
 .include $ROOT/circuit/channel.sp
 .include $ROOT/circuit/share.sp
 .include $ROOT/circuit/wells.sp

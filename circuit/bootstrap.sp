@@ -1,6 +1,6 @@
 * bootstrapped gate generator, Cb stacked on ref while phi is high
 
-.subckt bootstrap ref gate body top phi phib vdd vss k=1 cb=280 cc=40 lr=20
+.subckt bootstrap ref gate body top phi phib vdd vss k=1 cb=280 cc=50 lr=20
 
 * local inverter: the turn-off kick follows phi, not phib, to set the sampling instant; its
 * 2 um pull-down lets the kick fall slowly at turn-on, so ctl never goes below the plate

@@ -8,8 +8,8 @@ xdrvr ph14 phir phibr vdd vss driver k=1
 
 * one output bootstrap per side, referenced to its output node; k=8.2 matches the summed switch
 * width, so the output switches see the drive of a tap switch
-xbsp outp gatep bodyp topp phis phibs vdd vss bootstrap k=8.2 cb=2300
-xbsn outn gaten bodyn topn phis phibs vdd vss bootstrap k=8.2 cb=2300
+xbsp outp gatep bodyp topp phis phibs vdd vss bootstrap k=8.2 cb=2300 cc=40
+xbsn outn gaten bodyn topn phis phibs vdd vss bootstrap k=8.2 cb=2300 cc=40
 xwellp bodyp topp vdd vss bootstrap_wells k=8.2
 xwelln bodyn topn vdd vss bootstrap_wells k=8.2
 
@@ -48,7 +48,7 @@ xo13n t13n gaten outn bodyn sky130_fd_pr__nfet_01v8 w={tap13_width} l=0.15 ad={0
 xo14n t14n gaten outn bodyn sky130_fd_pr__nfet_01v8 w={tap14_width} l=0.15 ad={0.29*tap14_width} as={0.29*tap14_width} pd={2*tap14_width+0.58} ps={2*tap14_width+0.58}
 
 * output reset, bootstrapped from outn because a plain switch has no drive at 0.9 V and 1.62 V
-xbsr outn gater bodyr topr phir phibr vdd vss bootstrap k=1
+xbsr outn gater bodyr topr phir phibr vdd vss bootstrap k=1 cc=40
 xwellr bodyr topr vdd vss bootstrap_wells k=1
 xrst outp gater outn bodyr sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -209,6 +209,41 @@ the boosted side are recorded above and here (the weak phib buffer and the slow 
 fall). The filtered local rail of the rail-device steps has not been tried yet, so the stress
 row stays open.
 
+Third attempt on the boosted side
+---------------------------------
+
+With the kick capacitor at 50 fF in the taps, every tap's local inverter PMOS reads 2.17 to
+2.21 V and the output reset bootstrap's 2.2714 V at ff_hot (stress bench, drawn core
+extracted). The waveforms of the boost bench at ff_hot show the inverter output dipping to
+-0.12 V as phi falls, before the PMOS has turned on, and following the pass control through
+the kick capacitor while the 2 um NMOS holds it only weakly. The third attempt gave the NMOS a
+quarter of the gate area at the same strength (0.42/1 um), which cuts the Miller charge from
+phi. The stress figure fell to 2.1352 V at ff_hot, still above 1.98 V, and the extracted core
+lost 11 dB in one mismatch sample at tt (59.2 dB against 62, second harmonic), so the change
+was taken back. The off node needs a driver that holds it within the rails while the pass
+control moves by more than vdd. That is a change of the kick path, not of a size, and it stays
+open with the stress row.
+
+Core at the crossings
+---------------------
+
+The crossings were run once with the drawn core extracted (``make crossings``, no mismatch
+samples). Core SFDR: ss_hot 78.3 dB, ff_cold 50.6 dB, ff_hot at 1.62 V 71.6 dB, ss_cold with
+the MIM and resistors low 70.8 dB, ff_hot with them high 78.6 dB. The schematic reads 60.4 dB
+at ff_cold. The boost bench shows the extracted core's drive at 0.62 to 0.71 of vdd at every
+crossing (pass time up to 4.4 ns at ss_cold with the passives low), and the smallest tap's at
+0.84 to 0.90.
+
+The ff_cold case fails on the third harmonic (-50.6 dBc). At turn-off the kick turns the
+return device hard on, and the gate returns its charge into the bottom plate while the input
+device still connects the plate to the input. The input node jumps by about 70 mV through its
+1 kOhm source, and because the gate takes about 1 ns to fall through the sampling threshold,
+the tap node samples part of that disturbance. The charge depends on the gate's overdrive, so
+the error is odd in the input. At the fast, cold corner the return is quickest and the
+disturbance largest. The case stays in ``signoff/pending``. A return path that only opens once
+the switch is off, or a gate that falls through the threshold before the charge reaches the
+input, is the repair to try.
+
 Output common mode
 ------------------
 
@@ -228,5 +263,141 @@ the three mismatch samples). Scaling the extracted capacitance on the pass contr
 cause: at 25% of it the core reads 62.7 dB, at none 70.6 dB. Wire capacitance on that node
 divides the kick, so the control rises less far above the bottom plate and the gate return
 depends more on the input. The first layout attempt brought the node from about 25 fF to about
-9 fF with a short private wire. The next step is a larger kick capacitor in the schematic, so
-the kick no longer depends on a few femtofarads of wire.
+9 fF with a short private wire. The kick capacitor was then swept in schematic and layout
+together (signoff run of the core configuration, worst of three mismatch samples):
+
+=========  ========  ========  ========
+Cc (fF)    tt        ss_cold   ff_hot
+=========  ========  ========  ========
+40         55.7      64.8      57.1
+50         73.4      64.9      69.7
+60         70.9      63.3      74.4
+70         70.6      61.7      76.2
+80         71.0      62.2      78.7
+100        68.6      60.4      84.9
+=========  ========  ========  ========
+
+A larger kick helps the fast corner and hurts the cold one, where the control overshoots and
+the gate return slows. Cc = 50 fF is the best compromise, and 120 fF no longer fits beside the
+pass devices (metal-4 spacing). The output bootstraps keep 40 fF, because their control nets
+are not drawn and their reset bootstrap sets the stress figure.
+
+Drawn core drive
+----------------
+
+With the drawn core in the channel's benches, the boost bench showed what the core SFDR bench
+did not. The extracted core's gate reaches only 0.63 to 0.72 of vdd above the input, against
+0.83 to 0.92 for the schematic, and at ss_cold it passes a 1.275 V input 6.5 ns after the phase
+edge, so it is not settled at mid-phase. Two causes were found in the waveforms. The phase
+driver's phib buffer (0.42 um NMOS) took 1 ns to discharge its 33 fF of wiring and the release
+delay, and phi waits for phib, so phi rose 2 ns after the phase. The driver's gates are now
+twice as wide and the phib buffer matches the phi buffer, which brings phi within 0.3 ns and
+the pass time at tt from 3.8 to 2.9 ns. With it the extracted core reads 62.4, 65.6 and 66.0 dB worst at tt, ss_cold and ff_hot (the sweep above used the old driver). The second cause is the wiring on the boosted nets
+(gate 34 fF, resistor node 16 fF, top plate 25 fF of which 13 fF lie across Cb). When the gate
+charges, the top plate shares about 60 fF of charge with it, so at high inputs the gate barely
+exceeds the input by the input device's threshold and the bottom plate follows slowly. A 360 fF
+Cb in the core lifted the drive but lowered core_sfdr to 61.1 dB at tt, so Cb stays at 280 fF
+and the core's boost, pass and settling rows stay open with their figures. Shorter gate and
+resistor wiring in the layout is the next step.
+
+
+Isolation cells in the synthesized generator
+--------------------------------------------
+
+Mapped with abc against the typical Liberty alone, the generator took twelve
+sky130_fd_sc_hd__lpflow_isobufsrc_1 cells, which are isolation cells for power domains. The
+synthesis for the power bench now excludes the lpflow and probe cells, as the flow's platform
+does.
+
+Phase fall read from the ring input
+-----------------------------------
+
+The late falling arrival at each phase output followed the ring flip-flop, which falls about
+0.8 ns after the clock at the slow corner, and not the clock input through the phase gate that
+ends the phase. The flow bench now disables the ring input's arc of every phase gate before it
+reads the falling delays, so each delay is the clock path alone.
+
+Clock tree power
+----------------
+
+The flow's default clock tree of clkbuf_16 cells was estimated by OpenSTA at 106 uW of clock
+power at typical, against 45 uW budgeted for the generator and its tree. The tree is now built
+from clkbuf_4 cells (44 uW of clock power, 73 uW for the generator). The rms spread of the
+phase fall delays rose from 7.7 ps to 14.0 ps at the slow corner, within the 20 ps limit.
+
+Generator cells at ff_hot
+-------------------------
+
+In the power deck at ff_hot, 1124 of the generator's 1171 transistors exceed 1.98 V. Across
+cell pins the worst is 2.256 V, on the unloaded output of the clock tree's dummy load
+inverter. Internal nodes reach up to 5.89 V across a flip-flop's devices, because the kit's
+cell netlists give no diffusion areas and the deck's step limit is 1 ns. A floating series
+node of an or4_1 jumped from 1.26 V to -2.39 V in one time step at the first ring edge. The
+same run puts 3.19 V on the series node of the tap 14 driver's NOR. This is not fixed and is
+listed in ``signoff/pending``.
+
+Unknowns in the reset test
+--------------------------
+
+In Icarus 13, ``$isunknown`` returns 1 for a bit of an unpacked-array word picked by variable
+indices (``$isunknown(ph[u][i])``), even when the bit is 0 or 1. The first reset test counted
+4224 unknown outputs on known phases. The test now copies the word and compares each bit with
+0 and 1.
+
+Forced ring states in Icarus
+----------------------------
+
+Icarus refuses to force ``dut.ring`` from a variable local to an automatic task. The logic
+bench deposits its token patterns through a static variable of the testbench instead.
+
+Per-tap distortion with the final circuit
+-----------------------------------------
+
+``make tap-breakdown`` was run once at each corner with the drawn core extracted as tap 7 and
+the other taps on the schematic (no mismatch). Each tap's own 16-frame record gives:
+
+=========  ================  ================
+corner     worst HD2 (dBc)   worst HD3 (dBc)
+=========  ================  ================
+tt         -108.5 (tap 14)   -79.1 (tap 8)
+ss_cold    -88.4 (tap 13)    -68.3 (tap 5)
+ff_hot     -90.4 (tap 14)    -76.8 (tap 3)
+=========  ================  ================
+
+At ss_cold the mid-size taps 4 to 6 and 8 to 10 read -68 to -75 dBc of HD3 (tap 3 -75.6 dBc),
+against -56.6 dBc for tap 3 before the bootstrap rework. Tap 7, the extracted core, reads
+-77.7 dBc at ss_cold.
+
+Core SFDR limited by the solver
+-------------------------------
+
+At ngspice's default reltol of 1e-3 the core bench's held samples carry about -74 dBc of
+third harmonic that is solver error: the same deck gives -93.9 dBc at 1e-4, -93.6 dBc at 1e-5
+and -95.1 dBc at 1e-6 (schematic, tt, no mismatch), and the -74 dBc repeats at a third of the
+input frequency. The core bench now runs at reltol 1e-4 and the model bench's decks at 1e-5.
+On the extracted core with mismatch the worst figure is then set by the second harmonic of
+the mismatched halves (tt sample 1: HD2 -62.0 dBc beside an offset of 8 mV).
+
+Held-value fit of the model
+---------------------------
+
+A monotonic DC sweep gave a held cubic term about four times smaller than the core shows, so
+the fit predicted about -105 dBc of HD3 where the core gave -93 dBc. A staircase of the same
+sine values, in order or shuffled, reproduced -93 dBc, because a slow state of the sampler
+follows a monotonic sweep. The fit deck now applies its DC levels in sine order about the
+common mode, after a triangle that fits the sampling delay. Separate p and n fits on an
+asymmetric stimulus had also put a false HD2 of -99 dBc into the model (the core reads
+-122 dBc), so the stimulus is mirror-symmetric for the two halves.
+
+Model sampling delay
+--------------------
+
+In the first model the sampling delay came out twice too large, because it took the input
+slope over a part step when the testbench input changed at the falling edge. The delay now
+uses the tap's last full step, and the testbench supplies each value half a step early.
+
+String parameters in Icarus
+---------------------------
+
+Icarus 13 cannot bind a ``parameter string`` from a parent's parameter ("Unable to bind
+variable"), so the model's parameter-file name is an untyped parameter.

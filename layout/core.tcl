@@ -2,14 +2,14 @@
 # xcb and xcc in fF, xc7 as its side
 array set size {
     xinp  {pfet_01v8 0.84 0.15}  xinn  {nfet_01v8 0.42 0.15}
-    xn1p1 {pfet_01v8 0.84 0.15}  xn1p2 {pfet_01v8 0.84 0.15}
-    xn1n1 {nfet_01v8 0.42 0.15}  xn1n2 {nfet_01v8 0.42 0.15}
-    xb1p  {pfet_01v8 0.84 0.15}  xb1n  {nfet_01v8 0.42 0.15}
+    xn1p1 {pfet_01v8 1.68 0.15}  xn1p2 {pfet_01v8 1.68 0.15}
+    xn1n1 {nfet_01v8 0.84 0.15}  xn1n2 {nfet_01v8 0.84 0.15}
+    xb1p  {pfet_01v8 1.68 0.15}  xb1n  {nfet_01v8 0.84 0.15}
     xb2p  {pfet_01v8 1.6 0.15}   xb2n  {nfet_01v8 0.8 0.15}
-    xn2p1 {pfet_01v8 0.84 0.15}  xn2p2 {pfet_01v8 0.84 0.15}
-    xn2n1 {nfet_01v8 0.42 0.15}  xn2n2 {nfet_01v8 0.42 0.15}
-    xb3p  {pfet_01v8 0.84 0.15}  xb3n  {nfet_01v8 0.42 0.15}
-    xb4p  {pfet_01v8 0.84 0.15}   xb4n  {nfet_01v8 0.42 0.15}
+    xn2p1 {pfet_01v8 1.68 0.15}  xn2p2 {pfet_01v8 1.68 0.15}
+    xn2n1 {nfet_01v8 0.84 0.15}  xn2n2 {nfet_01v8 0.84 0.15}
+    xb3p  {pfet_01v8 1.68 0.15}  xb3n  {nfet_01v8 0.84 0.15}
+    xb4p  {pfet_01v8 1.6 0.15}   xb4n  {nfet_01v8 0.8 0.15}
     xoffp {pfet_01v8 1.6 0.15}   xoffn {nfet_01v8 0.8 2}
     xchg  {pfet_01v8_hvt 0.42 0.15}  xin {nfet_01v8_lvt 3 0.15}
     xbot  {nfet_01v8 0.5 0.15}   xpass {pfet_01v8 2 0.15}
@@ -21,7 +21,7 @@ array set size {
     xbotb {nfet_01v8 0.5 0.15}   xdelayc {nfet_01v8 2 2}
     xgcas {nfet_01v8 0.5 0.15}   xgdis {nfet_01v8 0.5 0.15}
     xshape {res_high_po_0p35 20}  xdelay {res_high_po_0p35 20}
-    xcb 280  xcc 40  xc7 10.88
+    xcb 280  xcc 50  xc7 10.88
 }
 
 # floorplan

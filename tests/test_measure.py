@@ -368,6 +368,25 @@ def test_stress_probes_expand_cells(tmp_path):
     assert_fails(run("stress_probes.py", "--top", top, "--pdk-root", tmp_path, CASES / "stress_cells.sp"))
 
 
+def test_stress_probes_drawn_cell(tmp_path):
+    cells = tmp_path / "cells.sp"
+    cells.write_text(
+        ".subckt inner a b\nxm1 a n b 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+        "xm2 n a b 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n"
+        ".subckt block a b\nx1 a mid inner\nx2 mid b inner\n.ends\n")
+    top = "xtop p q block"
+    result = run("stress_probes.py", "--top", top, "--drawn", "block", cells)
+    assert result.returncode == 0, result.stderr
+    assert "v(xtop.x1_n)-v(p)" in result.stdout
+    assert "v(xtop.x2_n)-v(xtop.mid)" in result.stdout
+    assert "xtop.x1.n" not in result.stdout
+    devices = [line.split()[2] for line in result.stdout.splitlines() if line.startswith('echo "stress ')]
+    assert devices == ["xtop.x1_xm1", "xtop.x1_xm2", "xtop.x2_xm1", "xtop.x2_xm2"]
+
+    result = run("stress_probes.py", "--top", top, cells)
+    assert "v(xtop.x1.n)-v(p)" in result.stdout
+
+
 @pytest.mark.parametrize("body", [
     "xm1 a b 0 0 sky130_fd_pr__nfet_01v8 w=1\nxq a b missing_cell",
     "xm1 a b 0 sky130_fd_pr__nfet_01v8 w=1",
