@@ -39,13 +39,12 @@ test-rtl: rtl $(RTL_TESTS:%=build/rtl/%.vvp)
 	if [ -n "$$misses" ]; then echo "test-rtl misses:$$misses"; exit 1; fi; \
 	echo "test-rtl passed: $(RTL_RUNS)"
 
-# terminal probes of every transistor in the stress deck, generated from the netlists; the
-# core is simulated extracted, so its inner nets are named as the layout labels them
+# terminal probes of every transistor in the stress deck, generated from the netlists
 stress-probes: build/stress/probes.ctl
 
 build/stress/probes.ctl: bench/stress.sp bench/fixture.sp bench/stress_probes.py circuit/channel.sp circuit/share.sp $(CELLS)
 	@mkdir -p $(@D)
-	python3 bench/stress_probes.py $(CELLS) --deck bench/stress.sp --drawn core \
+	python3 bench/stress_probes.py $(CELLS) --deck bench/stress.sp \
 	    --output $@ --save-output build/stress/save.ctl
 
 test-measure:

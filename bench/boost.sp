@@ -1,6 +1,5 @@
 boost: gate drive of the core and the smallest tap at three inputs, turn-on time, settling and lag
 
-* the tap samplers are schematics; the core comes from the configuration, extracted
 .include $ROOT/circuit/sampler.sp
 .include $ROOT/circuit/bootstrap.sp
 .include $ROOT/circuit/driver.sp

@@ -41,9 +41,8 @@ rsn sn inn 1k
 .control
 set num_threads=1
 save v(outp) v(outn) v(ph0) v(ph15) v(vdd) v(inp)
-* tap 7 is the extracted core, whose inner nets are flat
 save v(xdut.xtap0.gatep) v(xdut.xtap1.gatep) v(xdut.xtap2.gatep) v(xdut.xtap3.gatep)
-save v(xdut.xtap4.gatep) v(xdut.xtap5.gatep) v(xdut.xtap6.gatep) v(xdut.xtap7.xsamp_gatep)
+save v(xdut.xtap4.gatep) v(xdut.xtap5.gatep) v(xdut.xtap6.gatep) v(xdut.xtap7.xsamp.gatep)
 save v(xdut.xtap8.gatep) v(xdut.xtap9.gatep) v(xdut.xtap10.gatep) v(xdut.xtap11.gatep)
 save v(xdut.xtap12.gatep) v(xdut.xtap13.gatep) v(xdut.xtap14.gatep)
 tran 50p 6.6u 0 1n
@@ -91,7 +90,7 @@ if late < 2e-9
   meas tran opened when v(xdut.xtap6.gatep)=$&level fall=1 from=$&last
   let instant = opened - last
   echo "tap 6 $&instant"
-  meas tran opened when v(xdut.xtap7.xsamp_gatep)=$&level fall=1 from=$&last
+  meas tran opened when v(xdut.xtap7.xsamp.gatep)=$&level fall=1 from=$&last
   let instant = opened - last
   echo "tap 7 $&instant"
   meas tran opened when v(xdut.xtap8.gatep)=$&level fall=1 from=$&last

@@ -209,6 +209,22 @@ the boosted side are recorded above and here (the weak phib buffer and the slow 
 fall). The filtered local rail of the rail-device steps has not been tried yet, so the stress
 row stays open.
 
+Drawn core in the channel
+-------------------------
+
+With the core cell's layout key in the channel configuration, one CI run (run G of the
+README) simulated the extracted core as tap 7 in every bench. The core's top-plate node
+carries about 30 fF of extracted wiring (16 fF to vss, 5 fF to its own body, 5 fF to the
+inputs), which adds 12% to C7 where the other taps carry about 1 fF of estimated wire. The
+response bench then read tap 7's weight as 0.1344 against 0.1217 and its sampling instant
+1.9 ns late (the slower extracted gate), and attenuation fell to 32.0 dB at tt and to 19.5 to
+32.7 dB with mismatch, against 38. The whole-channel bench did not finish within 20 minutes
+beside nine response runs, and the core bench read 61.9 dB at tt sample 1 on that netlist.
+The core cell of the channel configuration therefore simulates the schematic again, and the
+extracted core is judged in its own configuration. Trimming the C7 MIM by the measured
+wiring and shortening the top-plate and gate wiring are the repairs, and the item stands in
+``signoff/pending``.
+
 Third attempt on the boosted side
 ---------------------------------
 
