@@ -118,3 +118,15 @@ model-sweep: all
 	signoff sim signoff/channel.toml model --corner tt --out build/model/fit
 	python3 bench/model_sweep.py build/model/fit/spec/model/tt/model_params.txt \
 	    --count 500 --spectrum build/model/spectrum_tt.csv | tee build/model/sweep_tt.txt
+
+# datasheet curves from the last signoff run of the channel and the model sweep; RUN names
+# that run on every plot
+RUN ?= the last signoff run
+SPEC ?= build/signoff/channel/spec
+SWEEP_RUN ?= make model-sweep
+.PHONY: plots
+plots:
+	@test -x build/venv-plots/bin/python3 || { /usr/bin/python3 -m venv build/venv-plots && \
+	    build/venv-plots/bin/pip install -q -r doc/requirements.txt; }
+	build/venv-plots/bin/python3 doc/plots.py --run $(SPEC) --label "$(RUN)" \
+	    --sweep build/model/sweep_tt.txt --sweep-label "$(SWEEP_RUN)"

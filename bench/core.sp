@@ -22,9 +22,6 @@ voutcm outcm vss dc {vcm}
 xoutp topp vss outcm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xoutn topn vss outcm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* the default reltol leaves about -74 dBc of solver error in the held samples
-.option reltol=1e-4
-
 .control
 set num_threads=1
 save v(topp) v(topn)

@@ -26,8 +26,8 @@ results table of the README.
        for boosted and rail-to-rail devices. The phase bridges drive the buffers with
        300 ps edges. A filtered local rail for the drivers is the next step if the rail
        maximum stays above 1.98 V.
-     - ``stress`` bench at every corner (vmax_v, vmax_boosted_v, vmax_rail_v): 1.939 V
-       at tt, 2.187 V at ff_hot, where the row is open
+     - ``stress`` bench at every corner (vmax_v, vmax_boosted_v, vmax_rail_v): rail
+       devices 1.858 V at tt and 2.088 V at ff_hot (run H), where the row is open
    * - R2
      - With discharged taps at power-up, a fast gate rise puts the full boosted gate
        (about 2.7 V) over a 0 V drain. A larger boost, the hold pedestal or a 1.5 Vppd
@@ -47,9 +47,9 @@ results table of the README.
      - serious
      - The release passes two falling-edge flip-flops. The first stage loads only when no
        other stage holds a token, so the ring returns to one token.
-     - Icarus testbench ``tb_tokens``: every slot started with zero, two and sixteen
-       tokens must hold exactly one within 16 periods. The full logic bench is not built
-       yet.
+     - ``logic`` bench (logic_bench row): every slot started with zero, all two-token
+       pairs and sixteen tokens must hold exactly one within 16 periods (worst seen 15);
+       ``tb_tokens`` in ``make test-rtl``
    * - R4
      - ``.noise`` linearizes about an operating point in which Cb is open, so a boosted
        gate sits near vdd - Vth and the switch is off. The integrated noise then reads a
@@ -79,7 +79,8 @@ results table of the README.
      - minor
      - 45 uW is allocated to the generator and clock tree. The power bench drives the
        clock through a kit buffer on vdd.
-     - power bench, not built yet
+     - ``power`` bench: 79.9 uW at tt, of which 43.1 uW for the generator, its clock tree
+       and the clock buffer (run H)
    * - R8
      - The MIM edge term moves C0/C7 by 4.4% at the capacitor corners (-0.6 dB of
        attenuation) and the smaller capacitors raise the ff_hot noise to about 75 uV.
@@ -91,7 +92,7 @@ results table of the README.
      - minor
      - The held-charge error and the even part of the gate-fall timing are each held
        below -73 dB.
-     - ``core`` bench with mismatch; model agreement, not built yet
+     - ``core`` bench with mismatch; ``model`` bench: agreement 0.82 dB at tt (run I)
    * - R10
      - The channel SFDR tone at 1.09375 MHz puts the taps' third harmonic in the
        stopband, where the filter takes 12 dB off it, so the row reads about 11 dB better
@@ -99,17 +100,17 @@ results table of the README.
      - serious
      - The channel bench uses 468.75 kHz (3/16 of the frame rate). The second and third
        harmonics then land in the passband, in bins 6 and 7 of the 16-point record.
-     - ``channel`` bench: 89.4 dB at tt, 56.2 dB at ss_cold, where the function row
-       is open
+     - ``channel`` bench: 74.5 dB at tt, 80.5 dB at ss_cold, 73.5 dB at ff_hot (run H)
    * - R11
      - The routed generator can delay some phases against others. With 150 ps on taps
        0, 4, 8 and 12 the attenuation drops to about 37 dB while every row passes,
        because the response bench takes ideal edges from the RTL.
      - serious
-     - The flow bench must extract each phase's falling-edge delay at the slow and fast
-       corners, fail when their spread exceeds 20 ps rms, and hand the delays to the
-       response bench.
-     - flow bench, not built yet (listed as pending)
+     - The flow bench extracts each phase's falling-edge delay at the slow and fast
+       corners and fails when their spread exceeds 20 ps rms. ``make phase-delays`` writes
+       them for the response bench, which does not apply them yet (pending).
+     - ``flow`` bench: 14.0 ps rms at the slow corner and 7.0 ps at the fast one, with the
+       clock tree built from clkbuf_4 cells
    * - R12
      - Four channels that each synchronize their own reset can start one period apart,
        and a ring that loses its token restarts at its first stage. Either keeps the
@@ -127,8 +128,8 @@ results table of the README.
      - serious
      - Every bootstrap has at least half the core's device scale and at least 168 fF of Cb.
        The rise is shaped by a poly resistor and bypassed once risen.
-     - ``channel`` bench at every corner (run C): 66.5, 69.4 and 74.8 dB at tt, ss_cold and
-       ff_hot; ``make tap-breakdown`` for each tap's HD2 and HD3
+     - ``channel`` bench at every corner (run H): 74.5, 80.5 and 73.5 dB at tt, ss_cold and
+       ff_hot; ``make tap-breakdown``: worst tap HD3 -68.3 dBc at ss_cold (design notes)
    * - R14
      - The boost of 0.75 left the pass PMOS with too little drive at ss_cold, and the boost
        fell with the input.
@@ -136,21 +137,24 @@ results table of the README.
      - Cb of 280 fF per 4 um of switch gives a boost of 0.85 to 0.91 that is flat over the
        input. The pass control swings between the plates, so the pass PMOS sees the full Cb
        voltage.
-     - ``boost`` bench (run D): 0.835 to 0.915 for the core and the smallest tap, gate past the
-       input 1.21 ns after the edge and 99.92% settled at mid-phase at ss_cold
+     - ``boost`` bench and its rows (run H): 0.835 to 0.918 for the core and the smallest
+       tap, gate past the input within 1.15 ns and 99.85% settled at mid-phase or better.
+       The drawn core reaches only 0.63 to 0.72 (design notes, Drawn core drive)
    * - R15
      - At ff_hot the outputs lost about 120 fC per frame when ph15 fell, and the output
        bootstrap's control dipped below ground.
      - serious
      - Two-step turn-off in every bootstrap: the gate returns into the bottom plate while the
        plate is still on the output, then plate and gate go to vss together.
-     - ``channel`` bench prints output_cm_v and the steps at the ph15 edge: +3.5 to +4.5 mV
-       (run C); the common mode is 0.745 V at tt, an open item
+     - ``channel`` bench prints output_cm_v and the steps at the ph15 edge: +0.4 to +0.6 mV
+       (run H); the common mode is 0.745 V at tt, an open item
    * - R16
      - Driver first nodes undershoot ground at ff_hot and rail devices exceed 1.98 V.
      - serious
-     - Not changed in this build; the filtered local rail is the next step.
-     - ``stress`` bench: rail devices 2.0665 V at ff_hot (run C), row open
+     - The driver's NOR gates and buffers are twice as wide, so the first node drives a
+       larger load against the input inverter's Miller capacitance, and the phib buffer
+       matches the phi buffer. The filtered local rail has not been tried.
+     - ``stress`` bench: rail devices 2.088 V at ff_hot (run H), row open
    * - R17
      - The core schematic held ideal wire capacitors and non-kit well diodes, which LVS
        refuses.
@@ -158,7 +162,8 @@ results table of the README.
      - The core and its sampler carry no ideal element; the other taps get their well
        estimates from a separate subcircuit.
      - ``signoff/core.toml``: LVS match and zero DRC errors; the extracted body well
-       carries 32.4 fF to vdd against 12.7 fF from the estimate
+       carries 32.4 fF to vdd against 12.7 fF from the estimate (run E); the channel's
+       benches still use the core schematic (design notes, Drawn core in the channel)
    * - R18
      - Pulling a gate at Vin + a*vdd to ground puts up to 3.16 V across the pass and charger
        devices.
@@ -177,16 +182,18 @@ results table of the README.
      - serious
      - The shaping resistor has a PMOS bypass that a small inverter in the boosted domain
        closes once the gate stands about 0.8 V above the plate.
-     - ``boost`` bench: lag 15 to 23 ps for the core behind a 0.6 V/ns fall (run D)
+     - ``boost`` bench: lag 15 to 23 ps for the core behind a 0.6 V/ns fall (an
+       earlier revision, not rerun for the record)
    * - R21
      - The output bootstraps sent their switches' gate charge to vss.
      - serious
      - The gate charge returns to the output in the first step. The bottom-plate net is still
        large at k = 8.2.
-     - ``channel`` bench: output steps +3.5 to +4.5 mV, common mode 0.733 to 0.759 V (run C)
+     - ``channel`` bench: output steps +0.4 to +0.6 mV, common mode 0.733 to 0.745 V (run H)
    * - R22
      - The body could return to vss while the switch still conducted.
      - minor
      - The plate leaves the reference only after a poly-resistor and MOS-capacitor delay on
        phib.
-     - ``core`` bench: 64.5 dB worst over corners and mismatch on the schematic (run C)
+     - ``core`` bench: 63.6 dB worst over corners and mismatch on the schematic (run I),
+       62.4 dB on the extracted core (run E)

@@ -390,9 +390,14 @@ Core SFDR limited by the solver
 At ngspice's default reltol of 1e-3 the core bench's held samples carry about -74 dBc of
 third harmonic that is solver error: the same deck gives -93.9 dBc at 1e-4, -93.6 dBc at 1e-5
 and -95.1 dBc at 1e-6 (schematic, tt, no mismatch), and the -74 dBc repeats at a third of the
-input frequency. The core bench now runs at reltol 1e-4 and the model bench's decks at 1e-5.
-On the extracted core with mismatch the worst figure is then set by the second harmonic of
-the mismatched halves (tt sample 1: HD2 -62.0 dBc beside an offset of 8 mV).
+input frequency. The model bench runs its decks at reltol 1e-5. A reltol of 1e-4 in the core
+bench itself was tried in run H, but it overrode the model bench's setting (the later option
+wins), and the model bench's core run then showed a floor of spread spurs at -80 dBc and a
+model agreement of 14.2 dB at tt, so it was taken out again. The core bench keeps the default
+tolerance, which keeps CI within its time, and its figures therefore include that solver
+error and read low. On the extracted core with mismatch at reltol 1e-4 the worst figure was
+set by the second harmonic of the mismatched halves (tt sample 1: HD2 -62.0 dBc beside an
+offset of 8 mV).
 
 Held-value fit of the model
 ---------------------------

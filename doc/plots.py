@@ -95,7 +95,7 @@ def core_sfdr(run, out, label):
             names.append(f"{corner}\n{folder.name.rsplit('_', 1)[-1]}")
             values.append(measure.sfdr_db(held, CORE_BIN))
 
-    fig, axes = figure(f"core bench, drawn core extracted, {label}")
+    fig, axes = figure(f"core bench, {label}")
     axes.bar(range(len(values)), values, color="C0")
     axes.axhline(CORE_LIMIT_DB, color="C3", lw=1, label="limit")
     axes.set_xticks(range(len(values)), names, fontsize=6)
@@ -130,6 +130,7 @@ def main():
     parser.add_argument("--run", default="build/signoff/channel/spec", help="spec folder of the run")
     parser.add_argument("--label", required=True, help="run name printed on every plot")
     parser.add_argument("--sweep", help="amplitude table of the model sweep")
+    parser.add_argument("--sweep-label", help="run that fitted the swept model (default --label)")
     parser.add_argument("--out", default="doc")
     args = parser.parse_args()
 
@@ -138,7 +139,7 @@ def main():
     spectrum(run, out, args.label)
     core_sfdr(run, out, args.label)
     if args.sweep:
-        amplitude(Path(args.sweep), out, args.label)
+        amplitude(Path(args.sweep), out, args.sweep_label or args.label)
 
 
 if __name__ == "__main__":

@@ -36,52 +36,61 @@ a DC gain just under 0.5.
 
 ## Results
 
-Figures from the schematic (transistors, kit models, junction areas and estimated wire
-loads) unless the source says extracted, with the phase generator running in Icarus under
-ngspice. The model and the power bench are not built. Each figure names its run, listed below
-the table.
+Figures come from the schematic (transistors, kit models, junction areas and estimated wire
+loads) unless the source says extracted or model, with the phase generator running in Icarus
+under ngspice. Each figure names its run, listed below the table. The datasheet
+(`doc/datasheet.rst`) has the same table with the curves.
 
 | row | figure | limit | corner | source | run |
 |---|---|---|---|---|---|
-| function_typical | channel SFDR 66.5 dB | at least 62 dB | tt | schematic | C |
-| function | channel SFDR 66.5 dB (tt), 69.4 dB (ss_cold), 74.8 dB (ff_hot) | at least 60 dB | all | schematic | C |
-| core_sfdr | 64.5 dB worst (ff_hot, mismatch sample 3) | at least 62 dB | all, 3 mismatch samples | schematic | C |
-| core_sfdr (drawn core) | 55.7 dB worst (tt, sample 2), missed | at least 62 dB | all, 3 mismatch samples | extracted | E |
-| core_sfdr_stretch | 76.4 dB | at least 70 dB (stretch) | tt | schematic | C |
-| attenuation | 41.2 dB worst (ff_hot, sample 3) | at least 38 dB | all, 3 mismatch samples | schematic | C |
-| bandwidth | -0.29% against 1.7217 MHz | within 5% | tt | schematic | C |
-| noise | 57.2 uV (tt), 47.2 uV (ss_cold), 66.7 uV (ff_hot), a `.noise` estimate | at most 120 uV | all | schematic | C |
-| stress | 2.111 V (tt), 1.944 V (ss_cold), 2.275 V (ff_hot), missed | at most 1.98 V | all | schematic | C |
-| power | analog supply alone 34.0 uW (channel bench); the power bench is not built | at most 150 uW | tt | schematic | C |
-| imd3, model_agreement | model not built | | | | |
-| logic_bench, logic_reset, flow_* | not built as signoff benches | | | | |
+| function_typical | channel SFDR 74.5 dB | at least 62 dB | tt | schematic | H |
+| function | 74.5 dB (tt), 80.5 dB (ss_cold), 73.5 dB (ff_hot) | at least 60 dB | all | schematic | H |
+| core_sfdr (channel) | 82.9 dB (tt), 70.6 dB (ss_cold), 63.6 dB (ff_hot), worst of 3 mismatch samples | at least 62 dB | all | schematic | I |
+| core_sfdr (drawn core) | 62.4 dB (tt), 65.6 dB (ss_cold), 66.0 dB (ff_hot), worst of 3 mismatch samples | at least 62 dB | all | extracted | E |
+| core_sfdr_stretch | 83.3 dB | at least 70 dB (stretch) | tt | schematic | I |
+| attenuation | 40.4 dB worst (ff_hot, sample 3) | at least 38 dB | all, 3 mismatch samples | schematic | H |
+| bandwidth | -0.36% against 1.7217 MHz | within 5% | tt | schematic | H |
+| noise | 57.1 uV (tt), 47.2 uV (ss_cold), 66.6 uV (ff_hot), a `.noise` estimate | at most 120 uV | all | schematic | H |
+| stress | 2.112 V (tt), 1.950 V (ss_cold), 2.272 V (ff_hot), missed | at most 1.98 V | all | schematic | H |
+| power | 79.9 uW (channel 36.8 uW, generator and clock buffer 43.1 uW) | at most 150 uW | tt | schematic, routed generator cells | H |
+| imd3 | 95.2 dBc (tt), 77.6 dBc (ss_cold), 86.9 dBc (ff_hot) | at least 60 dBc | all | model | H |
+| model_agreement | 0.82 dB (model 94.37 dB, core 93.55 dB) | at most 3 dB | tt | model against schematic | I |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 | | Icarus | H |
+| flow_setup, flow_hold, flow_route | 5.724 ns, 0.164 ns, 0 violations | at least 0, at least 0, 0 | ss and ff libraries, 5% derate | routed | H |
+| boost rows (own) | core 0.848 to 0.916, tap 0 0.835 to 0.918; pass within 1.15 ns; 99.85% settled at mid-phase or better | 0.8 to 0.95, 2 ns, 1% | all | schematic | H |
 
-The output common mode, which the ADC must accept, is 0.745 V at tt, 0.733 V at ss_cold and
-0.759 V at ff_hot (run C). It sits below the 0.9 V input common mode because each output
-bootstrap's bottom-plate net is charged from its output at every sharing phase. The
-differential DC gain is just under 0.5.
+The output common mode, which the ADC must accept, is 0.745 V at tt and 0.733 V at ss_cold
+(run H). It sits below the 0.9 V input common mode because each output bootstrap's
+bottom-plate net is charged from its output at every sharing phase. The outputs step by
+0.4 to 0.6 mV as the ph15 switches open. The differential DC gain is just under 0.5.
 
-The drawn core (tap 7 sampler, its driver and the C7 pair) covers 8852 um2 and carries
-623 fF of extracted wiring capacitance (run E). Its layout passes DRC in KLayout and Magic
-with zero errors and matches its schematic in LVS.
+The drawn core (tap 7 sampler, its driver and the C7 pair) covers 8860.8 um2 and carries
+627.7 fF of extracted wiring capacitance (run E). Its layout passes DRC in KLayout and Magic
+with zero errors and matches its schematic in LVS. The channel's benches still simulate the
+core's schematic, because the drawn core's top-plate wiring adds 12% to C7 (see
+`signoff/pending` and the design notes).
 
 ![core layout](doc/core_layout.png)
 
 Runs:
 
-- C: `signoff run signoff/channel.toml` on 2026-12-23 with the circuits of this revision.
-- D: `signoff sim signoff/channel.toml boost --corner CORNER` at tt, ss_cold and ff_hot on
-  2026-12-23. The boost of the core and the smallest tap lies between 0.886 and 0.892 at tt,
-  0.909 and 0.915 at ss_cold and 0.835 and 0.853 at ff_hot, flat over inputs of 0.525, 0.9 and
-  1.275 V. At ss_cold the gate passes the input 1.21 ns after the phase edge and is within
-  0.1% of its final drive by mid-phase. The core's settled gate lags a 0.6 V/ns fall by
-  15 to 22 ps.
-- E: `signoff run signoff/core.toml` on 2026-12-23: DRC, LVS and extraction pass, the
-  planted layout fault is caught by LVS, and core_sfdr on the extracted core is missed.
+- E: `signoff run signoff/core.toml` on 2026-12-23 with the final layout: DRC, LVS and
+  extraction pass, the planted MIM fault is caught by LVS, and core_sfdr is met on the
+  extracted core at every corner with mismatch.
+- H: `.ci/run` on a clean clone with an empty HOME, 2026-12-23, one revision before the
+  final one. It ended with SIGNOFF FAIL for the channel: model_agreement read 14.2 dB,
+  because that revision's core bench ran at reltol 1e-4 and overrode the model bench's 1e-5
+  (taken out in the final revision, design notes, Core SFDR limited by the solver), and the
+  cb_bottom_plate fault was not counted as caught (now a listed miss in `signoff/pending`).
+  Nothing else in the circuits or benches differs. `.ci/run` was not rerun on the final
+  revision.
+- I: `signoff sim signoff/channel.toml core --corner C` at tt, ss_cold and ff_hot, and
+  `signoff sim signoff/channel.toml model --corner tt`, on the final revision.
 
 `make channel` runs the whole channel at tt and prints nothing until the run ends, about
-10 minutes later. `make tap-breakdown` and `make crossings` run benches that CI does not run,
-from `bench/extra.toml`.
+10 minutes later on an idle machine. `make tap-breakdown`, `make crossings`, `make
+model-sweep` and `make plots` run benches and scripts that CI does not run; their results are
+in the design notes.
 
 Rows that are not met, and parts that are not built yet, stand in `signoff/pending` with
 their figures and reasons. CI prints that list.
@@ -101,6 +110,8 @@ their figures and reasons. CI prints that list.
 | well junctions | `circuit/wells.sp` | isolated p-well and deep n-well diodes |
 | tap table | `circuit/taps.sp` | switch width and MIM side of every tap |
 | core layout | `layout/core.tcl` | Magic script, written to build/layout/core.gds by `make layout` |
+| channel model | `model/channel_model.sv` | ph[15:0], real vinp, vinn, voutp, voutn; parameter file from the model bench |
+| generator flow | `flow/` | ORFS configuration, constraints and timing script of the phase generator (sky130hd) |
 
 The phase generator is a self-correcting one-hot ring that advances on the falling clock
 edge. Each phase is its ring stage gated with the high half of the clock. The reset release
@@ -117,6 +128,11 @@ ring with its slot's phase, which keeps four channels in step.
 | stress | `bench/stress.sp` | vmax_v, vmax_boosted_v, vmax_rail_v and the worst device, from discharged taps and outputs through full-scale, reversal and 1.5 Vppd overload inputs |
 | response | `bench/response.sp` | atten_db, bw_error_pct: one step per frame on each tap in turn, weights and measured sampling instants |
 | noise | `bench/noise.sp` | vn_uvrms: `.noise` in each tracking, reset and sharing state, with the gates held at the boost measured by a transient |
+| boost | `bench/boost.sp` | boost, pass time and settled fraction of the core's and the smallest tap's gate at 0.525, 0.9 and 1.275 V, and the lag behind a falling input |
+| power | `bench/power.sp` | total_uw: the whole channel with the routed generator's kit cells (`bench/phase_gen_cells.sp`, written by `make phase-cells`) and a kit clock buffer, two frames |
+| model | `bench/model.py` | fits the model's parameters from block runs at the corner, then imd3_dbc, sfdr_single_db, sfdr_core_db and sfdr_agreement_db |
+| logic | `bench/logic.sh` | failures of the self-checking generator and model testbench, unknown_outputs after reset (Icarus) |
+| flow | `bench/flow.py` | the stock ORFS flow of the generator, then setup_slack_ns, hold_slack_ns, route_violations, the clock-gate margins and the phase-fall spread at the slow and fast corners |
 
 Every whole-channel bench drives the channel from the generator through dac bridges with
 300 ps edges and kit buffers (`sky130_fd_sc_hd__buf_2`) simulated as transistors. Inputs come
@@ -128,8 +144,11 @@ ngspice devices are silent in transient.
 ## Tools and commands
 
 The project needs `signoff`, the sign-off command installed on this machine, as well as
-ngspice 45 with XSPICE and d_cosim, Icarus Verilog, GNU make and Python 3 with NumPy and
-pytest. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off.
+ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys, OpenROAD with the
+OpenROAD-flow-scripts in `$FLOW_HOME`, Magic, GNU make and Python 3 with NumPy and pytest.
+KLayout draws the layout picture, and Matplotlib (installed by `make plots` into its own
+environment) draws the datasheet's curves. Only a last line of SIGNOFF PASS from
+`signoff run` is a sign-off.
 
 Run the whole channel at the typical corner and print its figures:
 
@@ -140,11 +159,14 @@ what this needs and calls it):
 
     make check
 
-On this machine (8 cores) `.ci/run` on a clean clone with an empty HOME took 24.1 minutes of
-wall time on 2026-12-23 (1443 s). It ends with SIGNOFF OPEN for both configurations, because
-the rows in `signoff/pending` are not met or not built, and prints that list.
+On this machine (8 cores) `.ci/run` on a clean clone with an empty HOME took 40.4
+minutes of wall time on 2026-12-23 (run H), against an aim of 30. Nine response runs of
+about 16 minutes each under full load set the length. CI ends with SIGNOFF OPEN when only
+the rows in `signoff/pending` fail, and prints that list.
 
 ## Documents
 
 - `doc/design_review.rst`: review findings with their fixes and the runs that cover them.
+- `doc/datasheet.rst`: pins, operating conditions, every row with its figure, power, area
+  and the main curves.
 - `doc/notes.rst`: design failures met on the way, with cause and fix.
