@@ -18,8 +18,11 @@ aadc [sync slot1 slot0 rst_n clk] [sync_d slot1_d slot0_d rst_n_d clk_d] logic_i
 agen [sync_d slot1_d slot0_d rst_n_d clk_d] [ph15_d ph14_d ph13_d ph12_d ph11_d ph10_d ph9_d ph8_d ph7_d ph6_d ph5_d ph4_d ph3_d ph2_d ph1_d ph0_d] phase_gen
 .model phase_gen d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/phase_gen_cosim.vvp"] delay=10p
 
+* each phase falls as late against the others as in the routed generator
+.include $ROOT/bench/phase_delays.inc
+
 * bridge edges of 300 ps keep the buffers' miller overshoot small
-adac [ph15_d ph14_d ph13_d ph12_d ph11_d ph10_d ph9_d ph8_d ph7_d ph6_d ph5_d ph4_d ph3_d ph2_d ph1_d ph0_d] [ph15_a ph14_a ph13_a ph12_a ph11_a ph10_a ph9_a ph8_a ph7_a ph6_a ph5_a ph4_a ph3_a ph2_a ph1_a ph0_a] logic_out
+adac [ph15_s ph14_s ph13_s ph12_s ph11_s ph10_s ph9_s ph8_s ph7_s ph6_s ph5_s ph4_s ph3_s ph2_s ph1_s ph0_s] [ph15_a ph14_a ph13_a ph12_a ph11_a ph10_a ph9_a ph8_a ph7_a ph6_a ph5_a ph4_a ph3_a ph2_a ph1_a ph0_a] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15 t_rise=300p t_fall=300p
 
 * kit buffers as transistors drive the phase inputs

@@ -12,6 +12,8 @@ LIBERTY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky13
 CORNERS = {"slow": "sky130_fd_sc_hd__ss_n40C_1v60.lib", "fast": "sky130_fd_sc_hd__ff_100C_1v95.lib"}
 PHASES = 16
 MAX_SKEW_PS = 20.0
+# common delay of the fixture's phase buffers, so that no fall delay is negative
+SKEW_BASE_PS = 100
 
 
 class FlowError(Exception):
@@ -103,6 +105,21 @@ def delays_include(delays):
     for corner, values in delays.items():
         for phase in range(PHASES):
             lines.append(f".param ph{phase}_fall_{corner}={values[phase]:.4f}n")
+
+    # the whole-channel fixture delays each phase's fall by its offset from the corner's mean
+    skew = {}
+    for corner, values in delays.items():
+        mean = sum(values[phase] for phase in range(PHASES)) / PHASES
+        skew[corner] = [(values[phase] - mean) * 1e3 for phase in range(PHASES)]
+    lines.append("* fall offsets in ps: the supply picks the slow or fast set, tt takes their mean")
+    for phase in range(PHASES):
+        slow, fast = skew["slow"][phase], skew["fast"][phase]
+        lines.append(f".param ph{phase}_skew={{vdd < 1.7 ? {slow:.2f}p : vdd > 1.9 ? {fast:.2f}p : "
+                     f"{(slow + fast) / 2:.2f}p}}")
+    for phase in range(PHASES):
+        lines.append(f"afall{phase} ph{phase}_d ph{phase}_s fall{phase}")
+        lines.append(f".model fall{phase} d_buffer rise_delay={SKEW_BASE_PS}p "
+                     f"fall_delay={{{SKEW_BASE_PS}p + ph{phase}_skew}}")
     return "\n".join(lines) + "\n"
 
 

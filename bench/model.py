@@ -45,8 +45,9 @@ CORE_SIZE = 7
 
 # instants within a period
 PROBE_ON = (5.5e-9, 8.5e-9)
+PROBE_BEFORE = 5.4e-9
 RON_AT = 8.3e-9
-REST_AT = 12.0e-9
+RATE_SPAN = 0.5e-9
 HELD_AT = 22.5e-9
 LEVEL_CHANGE = 24.0e-9
 CHARGE_ON = (15.0e-9, 16.0e-9)
@@ -285,18 +286,22 @@ def fit_size(wave, size, probe_amps):
         levels = 0.9 + sign * LEVELS[dc] / 2
         hold = model_fit.fit_hold(levels, top(dc_base + HELD_AT))
 
-        drop_on = pin(dc_base + RON_AT) - top(dc_base + RON_AT)
-        drop_off = pin(dc_base + REST_AT) - top(dc_base + REST_AT)
-        ron = model_fit.fit_ron(0.5 * (pin(dc_base + RON_AT) + top(dc_base + RON_AT)),
-                                (drop_on - drop_off) / probe_amps)
+        def drop(when):
+            return pin(dc_base + when) - top(dc_base + when)
+        rate = (drop(RON_AT) - drop(RON_AT - RATE_SPAN)) / RATE_SPAN
+        conductance = model_fit.switch_conductance(probe_amps, cap,
+                                                   drop(RON_AT) - drop(PROBE_BEFORE), rate)
+        switch = model_fit.fit_conductance(0.5 * (pin(dc_base + RON_AT) + top(dc_base + RON_AT)),
+                                           conductance)
 
+        # ramp samples where the fitted switch is open carry no sampling delay
         ramp_u = 0.9 + sign * ramp_level / 2
-        lag = [(SOURCE_OHM + np.polynomial.polynomial.polyval(u - 0.9, [ron[k] for k in
-                ("r0", "r1", "r2", "r3")])) * cap for u in ramp_u]
-        delay = model_fit.fit_delay(ramp_u, sign * slope / 2, top(ramp * PERIOD + HELD_AT),
-                                    hold, lag)
+        closed = model_fit.conductance_at(switch, ramp_u) > 0.0
+        lag = (SOURCE_OHM + 1.0 / model_fit.conductance_at(switch, ramp_u[closed])) * cap
+        delay = model_fit.fit_delay(ramp_u[closed], sign * slope[closed] / 2,
+                                    top(ramp[closed] * PERIOD + HELD_AT), hold, lag)
 
-        result[side] = {"c": cap, **ron, **hold, **delay}
+        result[side] = {"c": cap, **switch, **hold, **delay}
     return result
 
 
@@ -338,7 +343,7 @@ def main():
     (folder / "taps.dat").unlink()
     for size, sides in sizes.items():
         row = sides["p"]
-        print(f"# size {size}: c {row['c'] * 1e15:.2f} fF, ron {row['r0']:.1f} Ohm, "
+        print(f"# size {size}: c {row['c'] * 1e15:.2f} fF, gon {row['g0'] * 1e3:.3f} mS, "
               f"p1 {row['p1']:.3e} p2 {row['p2']:.3e} p3 {row['p3']:.3e}, "
               f"t0 {row['t0'] * 1e12:.1f} ps t2 {row['t2'] * 1e12:.2f} ps/V2")
 

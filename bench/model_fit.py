@@ -14,14 +14,14 @@ VCM_V = 0.9
 TAP_COUNT = measure.TAP_COUNT
 SIDES = ("p", "n")
 SCALARS = ("vcm", "rsource", "cadc", "cout")
-TAP_FIELDS = ("c", "r0", "r1", "r2", "r3", "p1", "p2", "p3", "q0", "t0", "t1", "t2")
-IDEAL_RON_OHM = 1.0
+TAP_FIELDS = ("c", "g0", "g1", "g2", "g3", "p1", "p2", "p3", "q0", "t0", "t1", "t2")
+IDEAL_GON_S = 1.0
 CFIR_F = sum(measure.TAP_CAPS_FF) * 1e-15
 
 FILE_NOTE = """\
 # channel_model parameters, SI units, v = Vside - vcm
-# tap I SIDE c r0 r1 r2 r3 p1 p2 p3 q0 t0 t1 t2
-#   Ron = r0 + r1*v + r2*v^2 + r3*v^3
+# tap I SIDE c g0 g1 g2 g3 p1 p2 p3 q0 t0 t1 t2
+#   switch conductance G = g0 + g1*v + g2*v^2 + g3*v^3, open where G <= 0
 #   held = V + p1*v + p2*v^2 + p3*v^3 + q0
 #   sampling delay after the phase falls = t0 + t1*v + t2*v^2
 """
@@ -84,7 +84,7 @@ def ideal_params():
         for side in SIDES:
             row = dict.fromkeys(TAP_FIELDS, 0.0)
             row["c"] = cap_ff * 1e-15
-            row["r0"] = IDEAL_RON_OHM
+            row["g0"] = IDEAL_GON_S
             taps[index, side] = row
     return scalars, taps
 
@@ -110,12 +110,26 @@ def fit_hold(levels, held, vcm=VCM_V):
     return {"q0": q0, "p1": p1, "p2": p2, "p3": p3}
 
 
-def fit_ron(levels, resistance, vcm=VCM_V):
-    resistance = np.asarray(resistance, dtype=float)
-    if np.any(resistance <= 0.0):
-        raise ValueError("a switch resistance is not positive")
-    r0, r1, r2, r3 = polyfit(np.asarray(levels, dtype=float) - vcm, resistance, 3)
-    return {"r0": r0, "r1": r1, "r2": r2, "r3": r3}
+def switch_conductance(current, cap, drop, rate):
+    # charge balance of the tap node while the probe draws its current: a settled switch
+    # gives current/drop, one that does not conduct lets the drop rise at current/cap
+    drop = np.asarray(drop, dtype=float)
+    if np.any(drop <= 0.0):
+        raise ValueError("the probe current did not lower the tap below its input")
+    return (current - cap * np.asarray(rate, dtype=float)) / drop
+
+
+def fit_conductance(levels, conductance, vcm=VCM_V):
+    conductance = np.asarray(conductance, dtype=float)
+    if not np.any(conductance > 0.0):
+        raise ValueError("the switch conducts at no level")
+    g0, g1, g2, g3 = polyfit(np.asarray(levels, dtype=float) - vcm, conductance, 3)
+    return {"g0": g0, "g1": g1, "g2": g2, "g3": g3}
+
+
+def conductance_at(row, levels, vcm=VCM_V):
+    v = np.asarray(levels, dtype=float) - vcm
+    return row["g0"] + v * (row["g1"] + v * (row["g2"] + v * row["g3"]))
 
 
 def fit_delay(levels, slopes, held, hold, lag, vcm=VCM_V):
@@ -181,7 +195,7 @@ def main():
     parser = argparse.ArgumentParser(
         description="Parameter files of model/channel_model.sv.",
         epilog="'ideal OUTPUT' writes the ideal set: tap capacitors of the tap table, "
-               "CADC = CFIR, no output parasitic, no source resistance, a 1 Ohm switch, "
+               "CADC = CFIR, no output parasitic, no source resistance, a 1 S switch, "
                "identity hold and zero sampling delay. 'check FILE' reads a file and "
                "fails on any missing or garbled entry.")
     commands = parser.add_subparsers(dest="command", required=True)

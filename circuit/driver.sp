@@ -2,23 +2,24 @@
 
 .subckt driver ph phi phib vdd vss k=1
 
-* input inverter
+* input inverter, minimum size, it drives only the two nor gates
 xinp a ph vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xinn a ph vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* nor on the phi side, gated by phib so phi rises only after phib has fallen
+* nor on the phi side, gated by phib so phi rises only after phib has fallen; twice the
+* minimum width, since half of it let phi rise 2 ns late across the drawn core's wiring
 xn1p1 n1s a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xn1p2 n1 phib n1s vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xn1n1 n1 a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xn1n2 n1 phib vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* phi buffer, output stage scaled with the tap
+* phi buffer: first stage as wide as the nor, output stage scaled with the tap's switch
 xb1p n1b n1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xb1n n1b n1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xb2p phi n1b vdd vdd sky130_fd_pr__pfet_01v8 w={max(0.84,1.6*k)} l=0.15 ad={0.29*max(0.84,1.6*k)} as={0.29*max(0.84,1.6*k)} pd={2*max(0.84,1.6*k)+0.58} ps={2*max(0.84,1.6*k)+0.58}
 xb2n phi n1b vss vss sky130_fd_pr__nfet_01v8 w={max(0.42,0.8*k)} l=0.15 ad={0.29*max(0.42,0.8*k)} as={0.29*max(0.42,0.8*k)} pd={2*max(0.42,0.8*k)+0.58} ps={2*max(0.42,0.8*k)+0.58}
 
-* nor on the phib side, gated by phi
+* nor on the phib side, gated by phi, sized as the phi side
 xn2p1 n2s ph vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xn2p2 n2 phi n2s vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xn2n1 n2 ph vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -108,9 +108,11 @@ results table of the README.
      - serious
      - The flow bench extracts each phase's falling-edge delay at the slow and fast
        corners and fails when their spread exceeds 20 ps rms. ``make phase-delays`` writes
-       them for the response bench, which does not apply them yet (pending).
+       them, with each phase's offset from the corner's mean, into an include that the
+       whole-channel fixture applies as a digital delay on each phase's fall.
      - ``flow`` bench: 14.0 ps rms at the slow corner and 7.0 ps at the fast one, with the
-       clock tree built from clkbuf_4 cells
+       clock tree built from clkbuf_4 cells. ``response`` bench with the offsets applied:
+       attenuation 41.4 dB worst at tt and 40.6 dB at ss_cold (run J)
    * - R12
      - Four channels that each synchronize their own reset can start one period apart,
        and a ring that loses its token restarts at its first stage. Either keeps the

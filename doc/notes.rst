@@ -352,6 +352,21 @@ node of an or4_1 jumped from 1.26 V to -2.39 V in one time step at the first rin
 same run puts 3.19 V on the series node of the tap 14 driver's NOR. This is not fixed and is
 listed in ``signoff/pending``.
 
+Routed phase offsets in the channel benches
+-------------------------------------------
+
+The phases reach the channel from the RTL generator through bridges, so every phase fell at
+the same instant after the clock, and the response bench could not show the routed
+generator's spread. ``make phase-delays`` now writes, beside the routed fall delays, each
+phase's offset from the mean of its corner and one XSPICE buffer a phase that delays its fall
+by 100 ps plus that offset. The fixture picks the slow set below 1.7 V, the fast set above
+1.9 V and their mean at tt, because the flow times only its slow and fast libraries. The reset
+and sharing phases fall latest (36 and 23 ps at the slow corner), and the tap phases lie
+within 20 ps of the mean. With the offsets the response bench reads attenuation 41.70 dB at tt
+(41.41 dB worst of three mismatch samples) and 41.44 dB at ss_cold (40.65 dB worst), against
+38 (run J). The same bench without the offsets was not rerun, so their cost alone is not
+measured.
+
 Unknowns in the reset test
 --------------------------
 
@@ -416,6 +431,21 @@ Model sampling delay
 In the first model the sampling delay came out twice too large, because it took the input
 slope over a part step when the testbench input changed at the falling edge. The delay now
 uses the tap's last full step, and the testbench supplies each value half a step early.
+
+Unboosted switch in the model fit
+---------------------------------
+
+With Cb's bottom plate on vss (the cb_bottom_plate fault) the switch gate stays at vdd, so at
+ss_cold the switch does not conduct at the upper DC levels. The fit measured an on-resistance
+as the probe current's drop across the switch, which came out negative there, and the model
+bench stopped before it printed imd3 (run H). The model now carries the switch as a
+conductance, found from the charge balance of the tap node while the probe draws its current
+(the current less C times the rate of the drop, over the drop), which is 1/Ron for a settled
+switch and zero for one that does not conduct, and the model holds a tap wherever the fitted
+conductance is not positive. Ramp samples at such levels are left out of the delay fit. On the
+unchanged circuit the bench reads the same figures as before (imd3 95.2, 77.6 and 86.9 dBc,
+agreement 0.82 dB at tt), and with the fault it reads imd3 11.8 dBc at ss_cold (signoff sim,
+channel configuration, model bench).
 
 String parameters in Icarus
 ---------------------------

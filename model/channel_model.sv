@@ -5,9 +5,10 @@
 //   rsource OHM    source resistance in series with every tap, 0 if vinp/vinn are the pins
 //   cadc F         ADC capacitor on each output
 //   cout F         parasitic of each output node
-//   tap I SIDE c r0 r1 r2 r3 p1 p2 p3 q0 t0 t1 t2
+//   tap I SIDE c g0 g1 g2 g3 p1 p2 p3 q0 t0 t1 t2
 //     I is 0 to 14 and SIDE is p or n, each pair exactly once
-//     c is the tap capacitance, Ron = r0 + r1*v + r2*v^2 + r3*v^3
+//     c is the tap capacitance, the switch conducts G = g0 + g1*v + g2*v^2 + g3*v^3
+//     and is open where G <= 0
 //     held = V + p1*v + p2*v^2 + p3*v^3 + q0, with V the tracked tap voltage
 //     the switch opens t0 + t1*v + t2*v^2 seconds after its phase falls
 // Every entry is required, so a missing or garbled file stops the simulation.
@@ -27,7 +28,7 @@ module channel_model #(
 
     real vcm, rsource, cadc, cout;
     real cap [0:1][0:TAPS-1];
-    real ron [0:1][0:TAPS-1][0:3];
+    real gon [0:1][0:TAPS-1][0:3];
     real poly [0:1][0:TAPS-1][0:3];
     real delay [0:1][0:TAPS-1][0:2];
 
@@ -86,7 +87,7 @@ module channel_model #(
                     $fatal(1, "channel_model: %s line %0d: tap capacitance must be positive",
                            PARAMS, number);
                 cap[s][index] = f[0];
-                for (int k = 0; k < 4; k++) ron[s][index][k] = f[1 + k];
+                for (int k = 0; k < 4; k++) gon[s][index][k] = f[1 + k];
                 for (int k = 0; k < 3; k++) poly[s][index][k + 1] = f[5 + k];
                 poly[s][index][0] = f[8];
                 for (int k = 0; k < 3; k++) delay[s][index][k] = f[9 + k];
@@ -120,8 +121,8 @@ module channel_model #(
                 $fatal(1, "channel_model: %s lacks tap %0d %s", PARAMS, b, a ? "n" : "p");
     endtask
 
-    function automatic real ron_at(int s, int i, real v);
-        return ron[s][i][0] + v * (ron[s][i][1] + v * (ron[s][i][2] + v * ron[s][i][3]));
+    function automatic real gon_at(int s, int i, real v);
+        return gon[s][i][0] + v * (gon[s][i][1] + v * (gon[s][i][2] + v * gon[s][i][3]));
     endfunction
 
     function automatic real held(int s, int i, real vt);
@@ -137,10 +138,12 @@ module channel_model #(
         return s ? vinn : vinp;
     endfunction
 
+    function automatic bit open_at(int s, int i, real u);
+        return gon_at(s, i, u - vcm) <= 0.0;
+    endfunction
+
     function automatic real tau_at(int s, int i, real u);
-        real tau = (rsource + ron_at(s, i, u - vcm)) * cap[s][i];
-        if (tau <= 0.0) $fatal(1, "channel_model: tap %0d has a non-positive time constant", i);
-        return tau;
+        return (rsource + 1.0 / gon_at(s, i, u - vcm)) * cap[s][i];
     endfunction
 
     // first-order tracking, exact for an input that is linear over the step
@@ -155,8 +158,9 @@ module channel_model #(
         for (int s = 0; s < 2; s++) begin
             u = input_of(s);
             rate[s][i] = (u - vlast[s][i]) / dt;
-            vtap[s][i] = tracked(vtap[s][i], vlast[s][i], rate[s][i],
-                                 tau_at(s, i, vlast[s][i]), dt);
+            if (!open_at(s, i, vlast[s][i]))
+                vtap[s][i] = tracked(vtap[s][i], vlast[s][i], rate[s][i],
+                                     tau_at(s, i, vlast[s][i]), dt);
             vlast[s][i] = u;
         end
         tlast[i] = $realtime;
@@ -164,7 +168,9 @@ module channel_model #(
 
     // the tap a span after its last step, on that step's input slope
     function automatic real carried(int s, int i, real span);
-        real tau = tau_at(s, i, vlast[s][i]);
+        real tau;
+        if (open_at(s, i, vlast[s][i])) return vtap[s][i];
+        tau = tau_at(s, i, vlast[s][i]);
         if (span < 0.0) return vtap[s][i] + span * (vlast[s][i] - vtap[s][i]) / tau;
         return tracked(vtap[s][i], vlast[s][i], rate[s][i], tau, span);
     endfunction

@@ -124,7 +124,9 @@ def test_delays_include_lines():
     assert ".param ph0_fall_slow=1.5000n" in lines
     assert ".param ph15_fall_slow=1.5150n" in lines
     assert ".param ph3_fall_fast=0.6000n" in lines
-    assert len(lines) == 33
+    assert ".param ph0_skew={vdd < 1.7 ? -7.50p : vdd > 1.9 ? 0.00p : -3.75p}" in lines
+    assert ".model fall15 d_buffer rise_delay=100p fall_delay={100p + ph15_skew}" in lines
+    assert len(lines) == 34 + 16 + 32
 
 
 # cell netlist

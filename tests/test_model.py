@@ -60,15 +60,29 @@ def test_hold_fit_recovers_coefficients():
     assert fit["p3"] == pytest.approx(-0.009, abs=1e-10)
 
 
-def test_ron_fit_recovers_coefficients():
+def test_conductance_fit_recovers_coefficients():
     levels = 0.9 + np.linspace(-0.3, 0.3, 13)
     v = levels - 0.9
-    fit = model_fit.fit_ron(levels, 200.0 + 40.0 * v + 90.0 * v ** 2)
-    assert fit["r0"] == pytest.approx(200.0)
-    assert fit["r1"] == pytest.approx(40.0)
-    assert fit["r2"] == pytest.approx(90.0)
+    fit = model_fit.fit_conductance(levels, 5e-3 + 2e-3 * v - 9e-3 * v ** 2)
+    assert fit["g0"] == pytest.approx(5e-3)
+    assert fit["g1"] == pytest.approx(2e-3)
+    assert fit["g2"] == pytest.approx(-9e-3)
     with pytest.raises(ValueError):
-        model_fit.fit_ron(levels, -(200.0 + 40.0 * v))
+        model_fit.fit_conductance(levels, -(5e-3 + 2e-3 * v))
+
+
+def test_conductance_of_a_settling_and_an_open_switch():
+    current, cap, resistance = 10e-6, 240e-15, 4e3
+    tau = resistance * cap
+    t = 2.8e-9
+    settling = current * resistance * (1 - math.exp(-t / tau))
+    rate = current / cap * math.exp(-t / tau)
+    assert model_fit.switch_conductance(current, cap, settling, rate) \
+        == pytest.approx(1 / resistance)
+    assert model_fit.switch_conductance(current, cap, current * t / cap, current / cap) \
+        == pytest.approx(0.0, abs=1e-12)
+    with pytest.raises(ValueError):
+        model_fit.switch_conductance(current, cap, -1e-3, 0.0)
 
 
 def test_delay_fit_recovers_delay_and_sign():
@@ -225,3 +239,13 @@ def test_model_two_tone_imd3_of_a_cubic(tmp_path):
     products = 2 * p3 * 0.75 * amplitude ** 3 * max(gain(0.7e6), gain(1.3e6))
     expected = 20 * math.log10(tones / products)
     assert model_fit.imd3_dbc(record, 9, 11) == pytest.approx(expected, abs=0.5)
+
+
+@needs_icarus
+def test_model_switch_open_over_part_of_the_range(tmp_path):
+    # open above 0.1 V over the common mode, as a switch whose gate stays at vdd
+    params = params_with(tmp_path / "open.txt", g1=-10.0)
+    record = samples(simulate(tmp_path, "model_single_tb", params), 128)
+    assert model_fit.harmonic_dbc(record, 3, 3) > -40
+    tracking = samples(simulate(tmp_path, "model_single_tb", params_with(tmp_path / "on.txt")), 128)
+    assert model_fit.harmonic_dbc(tracking, 3, 3) < -120
