@@ -95,6 +95,9 @@ cw13p t13p vss 1f
 cw13n t13n vss 1f
 cw14p t14p vss 1f
 cw14n t14n vss 1f
+* tap 7: the drawn core's extracted top-plate wiring, by which its mim is trimmed
+cw7p t7p vss 18.9f
+cw7n t7n vss 18.9f
 cwoutp outp vss 20f
 cwoutn outn vss 20f
 

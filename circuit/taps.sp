@@ -1,7 +1,8 @@
 * tap table: sampling and output switch width (um), square mim side (um) of each tap
 
 * Taps 8 to 14 mirror taps 6 to 0, and the noise bench simulates taps 0 to 7 only, so keep
-* the mirror lines. Tap 7 is the core, and circuit/core.sp carries its own copy of its row.
+* the mirror lines. Tap 7 is the core: its mim in circuit/core.sp is trimmed by the drawn
+* top-plate wiring, and tap7_side here stands for mim and wiring together.
 .param tap0_width=0.42 tap0_side=2.95
 .param tap1_width=0.74 tap1_side=4.58
 .param tap2_width=1.33 tap2_side=6.21

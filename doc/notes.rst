@@ -213,17 +213,69 @@ Drawn core in the channel
 -------------------------
 
 With the core cell's layout key in the channel configuration, one CI run (run G of the
-README) simulated the extracted core as tap 7 in every bench. The core's top-plate node
-carries about 30 fF of extracted wiring (16 fF to vss, 5 fF to its own body, 5 fF to the
-inputs), which adds 12% to C7 where the other taps carry about 1 fF of estimated wire. The
-response bench then read tap 7's weight as 0.1344 against 0.1217 and its sampling instant
-1.9 ns late (the slower extracted gate), and attenuation fell to 32.0 dB at tt and to 19.5 to
-32.7 dB with mismatch, against 38. The whole-channel bench did not finish within 20 minutes
-beside nine response runs, and the core bench read 61.9 dB at tt sample 1 on that netlist.
-The core cell of the channel configuration therefore simulates the schematic again, and the
-extracted core is judged in its own configuration. Trimming the C7 MIM by the measured
-wiring and shortening the top-plate and gate wiring are the repairs, and the item stands in
-``signoff/pending``.
+README) simulated the first drawn core as tap 7 in every bench. Its top-plate node carried
+about 30 fF of extracted wiring (16 fF to vss, 5 fF to its own body, 5 fF to the inputs),
+which added 12% to C7 where the other taps carry about 1 fF of estimated wire. The response
+bench read tap 7's weight as 0.1344 against 0.1217 and its sampling instant 1.9 ns late, and
+attenuation fell to 32.0 dB at tt and to 19.5 to 32.7 dB with mismatch, against 38. The
+channel's benches went back to the core schematic while the layout was redrawn.
+
+The second layout shortens the wiring of the boosted nets. The shaping resistor stands
+beside the bootstrap rows with its ends on the gate and mid tracks, the gate risers are short
+slots that line up in the two boosted rows, the gate and mid tracks run on metal 3, the
+switches sit at the axis end of their rows next to the top-plate riser, and the C7 pair lies
+on the axis between the bootstrap rows, still inside its dummy ring. Extracted figures of one
+half (signoff run of the core configuration):
+
+=========  ===========  ===========
+net        first (fF)   second (fF)
+=========  ===========  ===========
+gate       33.7         11.4
+mid        16.4         5.5
+Cb top     25.1         24.2
+top plate  31.5         18.8
+=========  ===========  ===========
+
+Of the top plate's 18.8 fF, 11.4 fF belong to the MIM cell itself (10.3 fF from its top plate
+to its own bottom plate) and 1.4 fF to the transistor cells, so about 6 fF is routing. Of the
+Cb top plate's 24.2 fF, 12.7 fF lie across Cb and add to it. The C7 MIM is trimmed from 10.88
+to 10.45 um a side (225.3 fF), so that with its extracted wiring it holds the 243.2 fF of C7
+plus the 1 fF that the other taps carry as estimated wire. The layout covers 6594.9 um2 with
+586.2 fF of wiring (was 8860.8 um2 and 627.7 fF), and the extracted core reads 68.0, 68.9 and
+69.5 dB worst at tt, ss_cold and ff_hot (run J).
+
+One run of the channel configuration with the extracted core as tap 7 (run J, stopped after
+the response, core and noise benches) read attenuation 35.3 to 36.2 dB at tt, 19.1 to 20.8 dB
+at ss_cold and 37.0 to 37.2 dB at ff_hot over the mismatch samples, against 38. Tap 7's weight
+was right at tt (0.1225), but its gate crossed 1.35 V 1.5 ns (tt), 1.1 ns (ff_hot) and 2.7 ns
+(ss_cold) later than the schematic taps around it, so it still conducted when the next
+frame's step began, 2.5 ns after its phase fell, and frame 8 read 0.117 to 0.185 against
+0.107. The drawn core's turn-off is slower than the schematic taps', which carry no internal
+wiring, and the schematic taps cannot be given the drawn core's internal wire loads without
+changing the cell that LVS compares. The channel configuration therefore simulates the core
+schematic, and tap 7 carries the drawn top plate's 18.9 fF as an estimated wire beside its
+trimmed MIM, so its capacitance is that of the drawn core. With it the schematic core reads
+83.2, 70.8 and 63.3 dB worst at tt, ss_cold and ff_hot (signoff sim, run J).
+
+The drawn core's gate drive is also below the boost rows: 0.73 to 0.79 of vdd against 0.8,
+and the gate passes a 1.275 V input 1.7 ns (ff_hot), 2.3 ns (tt) and 3.5 ns (ss_cold) after
+the phase edge against 2 ns (boost bench on the extracted core, run J). A larger Cb in the
+core alone was
+tried with the same layout. At 320 fF the boost rose by about 0.015 and core SFDR fell to
+59.8 dB at ss_cold, and at 360 fF the boost rose by about 0.03 and core SFDR read 61.8 dB at
+ss_cold, while the pass time did not move, so Cb stays at 280 fF and the rows stand in
+``signoff/pending`` with their figures.
+
+Planted boosted-well fault with the drawn core
+----------------------------------------------
+
+A patch of the bootstrap schematic does not reach an extracted core, so with the drawn core
+in the channel the n-well fault left core SFDR at 69.5 dB. The fault now also draws the
+well tap of the core's boosted PMOS row to vdd, and the schematic side ties the same five
+PMOS wells to vdd, so the faulted layout still passes DRC and LVS. On the extracted core it
+lowers core SFDR to 61.5 dB at tt and 61.9 dB at ss_cold (worst of three samples), against 62,
+and tap 0's boost at 1.275 V to 0.655. On the schematic core it reads 59.3 dB at tt (signoff
+sim on faulted copies, run J).
 
 Third attempt on the boosted side
 ---------------------------------
@@ -259,6 +311,11 @@ the error is odd in the input. At the fast, cold corner the return is quickest a
 disturbance largest. The case stays in ``signoff/pending``. A return path that only opens once
 the switch is off, or a gate that falls through the threshold before the charge reaches the
 input, is the repair to try.
+
+With the second layout the extracted core reads 66.4 dB at ff_cold without mismatch, but 52.4
+to 62.1 dB over the three mismatch samples, and the schematic core with its trimmed MIM reads
+60.3 dB (signoff sim of the core configuration with the temperature set to -40 C, and of the
+crossing configuration, run J).
 
 Output common mode
 ------------------

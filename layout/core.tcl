@@ -21,17 +21,19 @@ array set size {
     xbotb {nfet_01v8 0.5 0.15}   xdelayc {nfet_01v8 2 2}
     xgcas {nfet_01v8 0.5 0.15}   xgdis {nfet_01v8 0.5 0.15}
     xshape {res_high_po_0p35 20}  xdelay {res_high_po_0p35 20}
-    xcb 280  xcc 50  xc7 10.88
+    xcb 280  xcc 50  xc7 10.45
 }
 
-# floorplan
+# floorplan; a dash among the half nets leaves a riser column empty, quiet nets take their
+# tracks in the order given, and the upper nets run their tracks on metal 3
 set pitch 0.45
 set riser_pitch 0.6
 set center_nets {ph phi phib vdd vss a n1 n1b n2 n2b}
-set half_nets {topp bodyp offp gatep midp ctlbp latep gmidp lowp inp}
+set half_nets {bodyp offp ctlbp latep gmidp lowp inp - topp}
 set shared {vdd vss ph phi phib}
 set ports {inp inn topp topn ph vdd vss}
-set quiet {ctlp ctln cbp cbn}
+set quiet {gatep gaten cbp cbn ctlp ctln topp topn midp midn}
+set upper {gatep gaten midp midn}
 
 # driver rows from the axis outwards, left and right of the riser column: drain, gate, source
 set driver {
@@ -42,17 +44,21 @@ set driver {
 }
 
 # one half, p side, from the axis outwards; the n side is its mirror image. A slot keeps
-# a column free for the short riser of a net that is sensitive to its wiring capacitance.
+# a column free for the short riser of a net that is sensitive to its wiring capacitance,
+# 1 um wide unless given, and a tap marked riser carries the riser of its own net. The
+# gatep risers of rows B and T must line up, and the widths of their slots make up the
+# difference between the rows. The tap of row B stays mid-row, within 15 um of every
+# n-diffusion of its well (LU.2.1).
 set half {
     V { {xoffp offp phi vdd} {tap vdd} }
-    S { {tap vss} {xoffn offp phi vss} {xbot bodyp latep lowp} {xbotb lowp phib vss}
-        {xdelayc vss latep vss} {xgdis gmidp latep lowp} {xdum topp vss inn} }
-    B { {slot ctlp} {xret gatep ctlp bodyp high} {xcs ctlp vdd setp low} {xctlg ctlp gatep bodyp low}
-        {xctln setp phi bodyp} {tap bodyp} {xbn ctlbp gatep bodyp} {xin bodyp gatep inp}
-        {xgcas gatep vdd gmidp} {xsw topp gatep inp} }
-    T { {slot ctlp} {xpass midp ctlp cbp high} {xctlu ctlp gatep cbp low} {xbp ctlbp gatep cbp}
-        {xchg vdd gatep cbp} {xbyp gatep ctlbp midp} {tap cbp} {slot cbp} }
-    R { {xshape midp gatep} {xdelay phib latep} }
+    S { {xdum topp vss inn} {tap vss} {xoffn offp phi vss} {xbot bodyp latep lowp} {xbotb lowp phib vss}
+        {xdelayc vss latep vss} {xgdis gmidp latep lowp} }
+    B { {xsw topp gatep inp} {slot ctlp} {xret gatep ctlp bodyp} {xcs ctlp vdd setp low}
+        {xctlg ctlp gatep bodyp low} {slot gatep 1.2} {tap bodyp} {xbn ctlbp gatep bodyp}
+        {xin bodyp gatep inp} {xgcas gatep vdd gmidp} {xctln setp phi bodyp} }
+    T { {xchg vdd gatep cbp} {slot ctlp} {xpass midp ctlp cbp high} {xctlu ctlp gatep cbp low}
+        {xbp ctlbp gatep cbp} {tap cbp riser} {slot gatep 0.8} {xbyp gatep ctlbp midp} }
+    R { {xdelay phib latep} }
 }
 
 # capacitors of one half: name, top net, bottom net
@@ -100,8 +106,9 @@ proc element {row name x sign nets} {
     global size
     set prefix [expr {$sign > 0 ? "p_" : "n_"}]
     if {[lindex $nets 0] eq "slot"} {
-        return [list [expr {$x + 0.5 * $sign}] [list $row $prefix$name slot [lindex $nets 1] [expr {$x + 0.5 * $sign}] \
-            {} 0 0 0 0 {}] 1.0]
+        set width [expr {[llength $nets] > 2 ? [lindex $nets 2] : 1.0}]
+        set center [expr {$x + $width / 2.0 * $sign}]
+        return [list $center [list $row $prefix$name slot [lindex $nets 1] $center {} 0 0 0 0 {}] $width]
     }
     if {[lindex $nets 0] eq "tap"} {
         set kind [expr {$row in {V T} ? "ntap" : "ptap"}]
@@ -154,6 +161,7 @@ foreach sign {1 -1} {
             if {$name in {tap slot}} { set name $name[string tolower $row] }
             lassign [element $row $name $cursor $sign [expr {[lindex $item 0] in {tap slot} ? $item : [lrange $item 1 end]}]] center entry step
             if {[lindex $entry 2] eq "slot"} { set riser([net_on [lindex $entry 3] $sign]) $center }
+            if {[lindex $item 2] eq "riser"} { set riser([net_on [lindex $item 1] $sign]) $center }
             lappend elements $entry
             set cursor [expr {$cursor + $step * $sign}]
         }
@@ -201,11 +209,14 @@ foreach element $elements {
     set celltop($row) [expr {max($celltop($row), $ct)}]
 }
 
-# quiet nets take the tracks next to their row, with a free track beside them
+# quiet nets take the tracks next to their row, the first of the list nearest, with a free
+# track beside them
 foreach row $rows {
     foreach dir {sd g} {
         set loud {}; set calm {}
-        foreach net $nets($row,$dir) { if {$net in $quiet} { lappend calm $net } else { lappend loud $net } }
+        foreach net $quiet { if {$net in $nets($row,$dir)} { lappend calm $net } }
+        if {$dir eq "sd"} { set calm [lreverse $calm] }
+        foreach net $nets($row,$dir) { if {$net ni $quiet} { lappend loud $net } }
         if {$calm ne "" && $loud ne ""} {
             set nets($row,$dir) [expr {$dir eq "sd" ? [concat $loud - $calm] : [concat $calm - $loud]}]
         }
@@ -216,6 +227,7 @@ foreach row $rows {
 set y 0.0
 foreach row $rows {
     if {$row eq "B"} {
+        set c7_bottom [expr {$y + 3.5}]
         set y [expr {max($y + 1.0, $nwell_top + 4.6)}]
         set dnw_bottom $y
         set y [expr {$y + 0.2}]
@@ -238,30 +250,45 @@ foreach row $rows {
     }
 }
 
-# capacitor tier: buses, then the c7 ring, then the plates; a slot net lands on its top plate
-# through a via stack right above its riser
-set bus_nets {topp bodyp offp}
+# the shaping resistor stands upright beyond row B, its lower end on the gate track below
+# that row and its upper end strapped down to the mid track of row T
+set outer 0
+foreach element $elements {
+    lassign $element row name kind type x
+    if {$row eq "B"} { set outer [expr {max($outer, $x)}] }
+}
+set shape_x [expr {$outer + 4.0}]
+set shape_end [expr {[lindex $size(xshape) 1] / 2.0 + 1.0}]
+set shape_y [expr {$track(B,sd,gatep) + $shape_end}]
+
+# capacitor tier: buses, then the plates; a slot net lands on its top plate through a via
+# stack right above its riser. The c7 pair and its ring sit lower, at the axis between the
+# bootstrap rows, so that the top plate riser ends at row B.
+set bus_nets {bodyp offp}
 set cap_bottom [expr {$y + 0.5 + 3.0 + ([llength $bus_nets] - 1) * 0.8 + 0.2}]
 foreach net $bus_nets { set bus($net) [expr {$cap_bottom - 3.0 - [lsearch $bus_nets $net] * 0.8}] }
-set ring_bottom [expr {$cap_bottom - 2.2}]
+set bus(topp) [expr {$c7_bottom - 3.0}]
+set ring_bottom [expr {$c7_bottom - 2.2}]
 set links {}
 set capm_left 1.0
 foreach item $caps {
     lassign $item name topnet bottomnet
     set w [side $name]
     set capm_right [expr {$capm_left + $w}]
-    lappend placed [list $name $w [expr {$capm_left + $w / 2.0 + 0.73}] [expr {$cap_bottom + $w / 2.0}]]
+    set bottom [expr {$name eq "xc7" ? $c7_bottom : $cap_bottom}]
+    lappend placed [list $name $w [expr {$capm_left + $w / 2.0 + 0.73}] [expr {$bottom + $w / 2.0}]]
     if {[info exists riser($topnet)]} {
-        lappend links [list $topnet $riser($topnet) stack [expr {$cap_bottom + 0.8}]]
+        lappend links [list $topnet $riser($topnet) stack [expr {$bottom + 0.8}]]
     } else {
         set x [expr {$name eq "xc7" ? $capm_right - 1.0 : $capm_left + 1.0}]
-        lappend links [list $topnet $x bus [expr {$cap_bottom + 0.8}]]
+        lappend links [list $topnet $x bus [expr {$bottom + 0.8}]]
     }
     if {$bottomnet ne "vss"} { lappend links [list $bottomnet [expr {$capm_right + 1.4}] bus [expr {$cap_bottom + 0.3}]] }
     if {$name eq "xc7"} {
         set c7_outer [expr {$capm_right + 1.66}]
-        set c7_top [expr {$cap_bottom + $w}]
-        set capm_left [expr {$half_x0 - 0.5}]
+        set c7_top [expr {$c7_bottom + $w}]
+        # xcc starts inside the riser columns so that Cb lies over the cbp slot
+        set capm_left [expr {$half_x0 - 1.8}]
     } else {
         set capm_left [expr {$capm_right + 1.66 + 1.5}]
     }
@@ -296,6 +323,11 @@ foreach element $elements {
         nfet - pfet { place $name sky130_fd_pr__$type $x $y "" {*}$params guard 0 topc 1 botc 0 }
         res  { place $name sky130_fd_pr__res_high_po_0p35 $x $y 90 {*}$params }
     }
+}
+
+foreach sign {1 -1} {
+    place [expr {$sign > 0 ? "p_" : "n_"}]xshape sky130_fd_pr__res_high_po_0p35 [expr {$shape_x * $sign}] $shape_y "" \
+        l [lindex $size(xshape) 1] guard 0
 }
 
 # taps, painted once every generator has run: the first generated cell reloads the
@@ -353,10 +385,14 @@ proc reach {net y x} {
         set span($net,$y) [list [expr {min($a,$x)}] [expr {max($b,$x)}]]
     } else { set span($net,$y) [list $x $x] }
 }
+proc land {net x y} {
+    global upper
+    if {$net in $upper} { via2 $x $y } else { via1 $x $y }
+}
 proc strap {net x y ty} {
     via1 $x $y
     rect m2 [expr {$x-0.13}] [expr {min($y,$ty)-0.16}] [expr {$x+0.13}] [expr {max($y,$ty)+0.16}]
-    via1 $x $ty
+    land $net $x $ty
     reach $net $ty $x
 }
 foreach element $elements {
@@ -377,6 +413,13 @@ foreach item $extra {
     lassign $item net x y row dir
     strap $net $x $y $track($row,$dir,$net)
 }
+foreach sign {1 -1} {
+    set x [expr {$shape_x * $sign}]
+    foreach {net y row} [list gatep [expr {$shape_y - $shape_end}] B midp [expr {$shape_y + $shape_end}] T] {
+        square m1 $x $y 0.16
+        strap [net_on $net $sign] $x $y $track($row,sd,[net_on $net $sign])
+    }
+}
 
 # which nets need a riser
 foreach name [array names track] {
@@ -389,15 +432,19 @@ foreach net [array names levels] {
     set x $riser($net)
     set ys [lsort -real $levels($net)]
     rect m2 [expr {$x-0.13}] [expr {[lindex $ys 0]-0.16}] [expr {$x+0.13}] [expr {[lindex $ys end]+0.16}]
-    foreach name [array names track *,$net] { via1 $x $track($name); reach $net $track($name) $x }
+    foreach name [array names track *,$net] { land $net $x $track($name); reach $net $track($name) $x }
     set mid($net) [expr {([lindex $ys 0] + [lindex $ys end]) / 2.0}]
 }
 
-# tracks
+# tracks, the boosted nets on metal 3
 foreach name [array names span] {
     lassign [split $name ,] net y
     lassign $span($name) a b
-    rect m1 [expr {$a-0.16}] [expr {$y-0.13}] [expr {$b+0.16}] [expr {$y+0.13}]
+    if {$net in $upper} {
+        rect m3 [expr {$a-0.2}] [expr {$y-0.15}] [expr {$b+0.2}] [expr {$y+0.15}]
+    } else {
+        rect m1 [expr {$a-0.16}] [expr {$y-0.13}] [expr {$b+0.16}] [expr {$y+0.13}]
+    }
 }
 
 # capacitors, mirrored, the c7 pair side by side at the axis
