@@ -534,11 +534,17 @@ def test_tap_table():
     table = tap_table()
     assert table == table[::-1]
 
-    # tap 7 is the core, which keeps its own copy of the row
+    # tap 7 is the core, whose mim is trimmed by its drawn top-plate wire; the channel
+    # carries that wire, and the two make up the row's capacitance
     core = (ROOT / "circuit" / "core.sp").read_text()
     width, side = table[7]
     assert re.search(rf"(?m)^xsamp .* sampler w={width:g}$", core)
-    assert len(re.findall(rf"(?m)^xc7[pn] .* w={side:g} l={side:g}$", core)) == 2
+    trimmed = {float(value) for value in re.findall(r"(?m)^xc7[pn] .* w=([\d.]+) l=\1$", core)}
+    assert len(trimmed) == 1
+    wires = re.findall(r"(?m)^cw7[pn] t7[pn] vss ([\d.]+)f$", (ROOT / "circuit" / "channel.sp").read_text())
+    assert len(wires) == 2 and wires[0] == wires[1]
+    drawn = 2.0 * (trimmed.pop() + 0.15) ** 2 + float(wires[0])
+    assert drawn == pytest.approx(2.0 * (side + 0.15) ** 2, rel=2e-3)
 
     # kit nominal mim: 2 fF/um2 and 0.15 um of edge growth
     caps = [2.0 * (side + 0.15) ** 2 for _, side in table]
