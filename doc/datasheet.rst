@@ -86,8 +86,7 @@ Performance
 -----------
 
 Every row of the specification, with its figure, the corners it covers and the run that made
-it. Runs E, H and I are described in the README (E: the drawn core's own configuration, H:
-the CI run, I: signoff sim on the final revision). Schematic means transistors with kit
+it. Run K is the CI run described in the README. Schematic means transistors with kit
 models, junction areas and estimated wire loads, with the phase generator running in Icarus.
 
 .. list-table::
@@ -100,95 +99,96 @@ models, junction areas and estimated wire loads, with the phase generator runnin
      - source
      - run
    * - channel SFDR (function, function_typical)
-     - 74.5 dB (tt), 80.5 dB (ss_cold), 73.5 dB (ff_hot)
+     - 75.9 dB (tt), 77.6 dB (ss_cold), 71.0 dB (ff_hot)
      - at least 60 dB, 62 dB at tt
      - all
      - schematic
-     - H
+     - K
    * - core SFDR, drawn core
-     - 62.4 dB (tt), 65.6 dB (ss_cold), 66.0 dB (ff_hot), worst of 3 mismatch samples
+     - 68.0 dB (tt), 68.9 dB (ss_cold), 69.5 dB (ff_hot), worst of 3 mismatch samples
      - at least 62 dB
      - all
      - extracted
-     - E
+     - K
    * - core SFDR in the channel configuration
-     - 82.9 dB (tt), 70.6 dB (ss_cold), 63.6 dB (ff_hot), worst of 3 mismatch samples
+     - 83.2 dB (tt), 70.8 dB (ss_cold), 63.3 dB (ff_hot), worst of 3 mismatch samples
      - at least 62 dB
      - all
      - schematic
-     - I
+     - K
    * - core SFDR stretch
-     - 83.3 dB
+     - 86.8 dB
      - at least 70 dB
      - tt
      - schematic
-     - I
+     - K
    * - attenuation, 9 to 11 MHz against 1 MHz
-     - 40.4 dB worst (ff_hot, mismatch sample 3), 41.8 dB at tt
+     - 39.8 dB worst (ss_cold, mismatch sample 1), 41.9 dB at tt
      - at least 38 dB
      - all, 3 mismatch samples
      - schematic
-     - H
+     - K
    * - -3 dB bandwidth against 1.7217 MHz
      - -0.36%
      - within 5%
      - tt
      - schematic
-     - H
+     - K
    * - output noise, differential (a ``.noise`` estimate of the sampled kT/C)
      - 57.1 uV (tt), 47.2 uV (ss_cold), 66.6 uV (ff_hot)
      - at most 120 uV
      - all
      - schematic
-     - H
+     - K
    * - two-tone IMD3, 0.9 and 1.1 MHz, 0.6 Vppd each
-     - 95.2 dBc (tt), 77.6 dBc (ss_cold), 86.9 dBc (ff_hot)
+     - 95.4 dBc (tt), 77.8 dBc (ss_cold), 87.0 dBc (ff_hot)
      - at least 60 dBc
      - all
      - model
-     - H
+     - K
    * - model against core, single-tap SFDR
-     - 0.82 dB (model 94.37 dB, core 93.55 dB)
+     - 1.63 dB (model 97.01 dB, core 95.38 dB)
      - at most 3 dB
      - tt
      - model and schematic
-     - I
+     - K
    * - power, channel with generator and clock buffer
      - 79.9 uW
      - at most 150 uW
      - tt
      - schematic, routed generator cells
-     - H
+     - K
    * - largest terminal voltage of any transistor
-     - 2.112 V (tt), 1.950 V (ss_cold), 2.272 V (ff_hot), not met
+     - 2.123 V (tt), 1.944 V (ss_cold), 2.263 V (ff_hot), not met
      - at most 1.98 V
      - all
      - schematic
-     - H
+     - K
    * - generator logic bench and reset test
      - 0 failures, 0 unknown outputs
      - 0
      - none (RTL)
      - Icarus
-     - H
+     - K
    * - routed generator, setup and hold slack, violations
      - 5.724 ns, 0.164 ns, 0
      - at least 0 ns, at least 0 ns, 0
      - ss_n40C_1v60 and ff_100C_1v95, 5% derate
      - routed
-     - H
+     - K
 
 The stress row is not met. The local inverter that kicks each bootstrap's pass control is
-pulled outside the rails through its kick capacitor, and the drawn core is not yet simulated
-in the channel. Both stand with their figures in ``signoff/pending``, which also lists the
+pulled outside the rails through its kick capacitor. The channel's benches simulate the
+core's schematic with the drawn top plate's wire as an estimated load, because the extracted
+core's gate falls later than the schematic taps'. Both stand with their figures in ``signoff/pending``, which also lists the
 other open items.
 
 Output
 ------
 
 The differential DC gain is just under 0.5, set by CFIR / (CFIR + CADC + Cout) with
-CADC = CFIR = 1998.4 fF. The output common mode is 0.745 V at tt and 0.733 V at ss_cold
-(run H), below the input's 0.9 V, because each output bootstrap's bottom-plate net is charged
+CADC = CFIR = 1998.4 fF. The output common mode is 0.745 V at tt, 0.733 V at ss_cold and
+0.756 V at ff_hot (run K), below the input's 0.9 V, because each output bootstrap's bottom-plate net is charged
 from its output at every sharing phase. The ADC must accept that common mode.
 
 Power by block
@@ -206,15 +206,16 @@ Power by block
    * - total
      - 79.9
 
-The figures come from the power bench in run H, two frames after settling with a 1.2 Vppd tone.
+The figures come from the power bench in run K, two frames after settling with a 1.2 Vppd tone.
 The kit's standard-cell netlists carry no diffusion areas and the deck has no wire
 capacitance on the generator, so the generator's share is an underestimate.
 
 Area
 ----
 
-The drawn core (tap 7 sampler with its driver and the C7 pair) covers 8860.8 um2 and carries
-627.7 fF of extracted wiring capacitance (run E).
+The drawn core (tap 7 sampler with its driver and the C7 pair) covers 6594.9 um2 and carries
+586.2 fF of extracted wiring capacitance (run K). Its C7 MIM is 10.45 um a side, so that with
+its 18.9 fF of drawn top-plate wiring it holds C7.
 
 .. image:: core_layout.png
 
@@ -234,12 +235,12 @@ Decimated output spectrum of the channel at tt, 16 output samples of a 468.75 kH
 
 .. image:: spectrum.png
 
-Core SFDR over the corners and mismatch samples. This plot comes from run H, whose core bench
-ran at reltol 1e-4 on the core's schematic:
+Core SFDR of the core's schematic in the channel configuration over the corners and mismatch
+samples (run K):
 
 .. image:: core_sfdr.png
 
 Channel SFDR against input amplitude at 0.9 MHz, from the real-number model through four
-interleaved channels. The model was fitted at tt on an earlier revision of the circuits:
+interleaved channels, fitted at tt (``make model-sweep``):
 
 .. image:: sfdr_amplitude.png

@@ -406,8 +406,22 @@ cell pins the worst is 2.256 V, on the unloaded output of the clock tree's dummy
 inverter. Internal nodes reach up to 5.89 V across a flip-flop's devices, because the kit's
 cell netlists give no diffusion areas and the deck's step limit is 1 ns. A floating series
 node of an or4_1 jumped from 1.26 V to -2.39 V in one time step at the first ring edge. The
-same run puts 3.19 V on the series node of the tap 14 driver's NOR. This is not fixed and is
-listed in ``signoff/pending``.
+same run puts 3.19 V on the series node of the tap 14 driver's NOR.
+
+Most of this is the integrator. The deck runs the trapezoidal rule at the default tolerances,
+and the cells' nodes carry about 1 fF, so the charge tolerance never shortens the step, each
+100 ps edge is crossed in one or two steps, and the rule swings on alternate steps. A 100 ps
+step limit alone changed nothing (4.34 V). With reltol 1e-4 and chgtol 1e-16 the median step
+falls to a few picoseconds, the trapezoidal and Gear runs agree within 1 mV, and the figures
+become 2.405 V worst (a delay cell's inner node kicked to -0.43 V at the reset-pipe edges),
+2.227 V across cell pins (an o21ai output held by a weak PMOS stack, coupled by its
+neighbour's rising output) and 2.092 V in the tap 14 driver (phi and phib undershooting by
+0.11 V). These are overlap-capacitance kicks on nodes that the kit's cell netlists leave
+without diffusion, wiring or junction capacitance, and 1150 of the 1171 transistors of the
+generator and clock buffer still exceed 1.98 V by tens of millivolts. A run of the routed
+generator's extracted netlist would show how much of that remains. The total power at ff_hot
+is 118.3 uW in the converged run. These runs were made once outside CI on copies of the power
+deck at ff_hot, and the item stays in ``signoff/pending``.
 
 Routed phase offsets in the channel benches
 -------------------------------------------
@@ -503,6 +517,31 @@ conductance is not positive. Ramp samples at such levels are left out of the del
 unchanged circuit the bench reads the same figures as before (imd3 95.2, 77.6 and 86.9 dBc,
 agreement 0.82 dB at tt), and with the fault it reads imd3 11.8 dBc at ss_cold (signoff sim,
 channel configuration, model bench).
+
+Model records outside CI
+------------------------
+
+``make model-sweep`` fits the model at tt and runs four interleaved channels of it with a
+0.9 MHz tone, 500 outputs each. Channel SFDR against amplitude (run J):
+
+==============  =========
+input (Vppd)    SFDR (dB)
+==============  =========
+0.1             143.6
+0.2             131.6
+0.4             119.5
+0.6             112.5
+0.8             107.5
+1.0             103.6
+1.2             100.5
+1.5             96.6
+==============  =========
+
+The SFDR falls by about 6 dB for each doubling of the amplitude, as a held cubic term gives.
+At 1.2 Vppd the model reads 100.5 dB where the transistor-level channel bench reads 75.9 dB
+at tt (run K), because the model carries each tap's tracking and held-value nonlinearity but
+treats the output switches, the reset and the sharing as ideal. The model's figures are
+therefore those of the sampling taps alone.
 
 String parameters in Icarus
 ---------------------------

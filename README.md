@@ -43,49 +43,52 @@ under ngspice. Each figure names its run, listed below the table. The datasheet
 
 | row | figure | limit | corner | source | run |
 |---|---|---|---|---|---|
-| function_typical | channel SFDR 74.5 dB | at least 62 dB | tt | schematic | H |
-| function | 74.5 dB (tt), 80.5 dB (ss_cold), 73.5 dB (ff_hot) | at least 60 dB | all | schematic | H |
-| core_sfdr (channel) | 82.9 dB (tt), 70.6 dB (ss_cold), 63.6 dB (ff_hot), worst of 3 mismatch samples | at least 62 dB | all | schematic | I |
-| core_sfdr (drawn core) | 62.4 dB (tt), 65.6 dB (ss_cold), 66.0 dB (ff_hot), worst of 3 mismatch samples | at least 62 dB | all | extracted | E |
-| core_sfdr_stretch | 83.3 dB | at least 70 dB (stretch) | tt | schematic | I |
-| attenuation | 40.4 dB worst (ff_hot, sample 3) | at least 38 dB | all, 3 mismatch samples | schematic | H |
-| bandwidth | -0.36% against 1.7217 MHz | within 5% | tt | schematic | H |
-| noise | 57.1 uV (tt), 47.2 uV (ss_cold), 66.6 uV (ff_hot), a `.noise` estimate | at most 120 uV | all | schematic | H |
-| stress | 2.112 V (tt), 1.950 V (ss_cold), 2.272 V (ff_hot), missed | at most 1.98 V | all | schematic | H |
-| power | 79.9 uW (channel 36.8 uW, generator and clock buffer 43.1 uW) | at most 150 uW | tt | schematic, routed generator cells | H |
-| imd3 | 95.2 dBc (tt), 77.6 dBc (ss_cold), 86.9 dBc (ff_hot) | at least 60 dBc | all | model | H |
-| model_agreement | 0.82 dB (model 94.37 dB, core 93.55 dB) | at most 3 dB | tt | model against schematic | I |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 | | Icarus | H |
-| flow_setup, flow_hold, flow_route | 5.724 ns, 0.164 ns, 0 violations | at least 0, at least 0, 0 | ss and ff libraries, 5% derate | routed | H |
-| boost rows (own) | core 0.848 to 0.916, tap 0 0.835 to 0.918; pass within 1.15 ns; 99.85% settled at mid-phase or better | 0.8 to 0.95, 2 ns, 1% | all | schematic | H |
+| function_typical | channel SFDR 75.9 dB | at least 62 dB | tt | schematic | K |
+| function | 75.9 dB (tt), 77.6 dB (ss_cold), 71.0 dB (ff_hot) | at least 60 dB | all | schematic | K |
+| core_sfdr (channel) | 83.2 dB (tt), 70.8 dB (ss_cold), 63.3 dB (ff_hot), worst of 3 mismatch samples | at least 62 dB | all | schematic | K |
+| core_sfdr (drawn core) | 68.0 dB (tt), 68.9 dB (ss_cold), 69.5 dB (ff_hot), worst of 3 mismatch samples | at least 62 dB | all | extracted | K |
+| core_sfdr_stretch | 86.8 dB | at least 70 dB (stretch) | tt | schematic | K |
+| attenuation | 39.8 dB worst (ss_cold, sample 1), 41.9 dB at tt | at least 38 dB | all, 3 mismatch samples | schematic | K |
+| bandwidth | -0.36% against 1.7217 MHz | within 5% | tt | schematic | K |
+| noise | 57.1 uV (tt), 47.2 uV (ss_cold), 66.6 uV (ff_hot), a `.noise` estimate | at most 120 uV | all | schematic | K |
+| stress | 2.123 V (tt), 1.944 V (ss_cold), 2.263 V (ff_hot), missed | at most 1.98 V | all | schematic | K |
+| power | 79.9 uW (channel 36.8 uW, generator and clock buffer 43.1 uW) | at most 150 uW | tt | schematic, routed generator cells | K |
+| imd3 | 95.4 dBc (tt), 77.8 dBc (ss_cold), 87.0 dBc (ff_hot) | at least 60 dBc | all | model | K |
+| model_agreement | 1.63 dB (model 97.01 dB, core 95.38 dB) | at most 3 dB | tt | model against schematic | K |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 | | Icarus | K |
+| flow_setup, flow_hold, flow_route | 5.724 ns, 0.164 ns, 0 violations | at least 0, at least 0, 0 | ss and ff libraries, 5% derate | routed | K |
+| boost rows (own) | core 0.848 to 0.916, tap 0 0.835 to 0.918; pass within 1.15 ns; 99.85% settled at mid-phase or better | 0.8 to 0.95, 2 ns, 1% | all | schematic | K |
 
-The output common mode, which the ADC must accept, is 0.745 V at tt and 0.733 V at ss_cold
-(run H). It sits below the 0.9 V input common mode because each output bootstrap's
+The output common mode, which the ADC must accept, is 0.745 V at tt, 0.733 V at ss_cold and
+0.756 V at ff_hot (run K). It sits below the 0.9 V input common mode because each output bootstrap's
 bottom-plate net is charged from its output at every sharing phase. The outputs step by
 0.4 to 0.6 mV as the ph15 switches open. The differential DC gain is just under 0.5.
 
-The drawn core (tap 7 sampler, its driver and the C7 pair) covers 8860.8 um2 and carries
-627.7 fF of extracted wiring capacitance (run E). Its layout passes DRC in KLayout and Magic
-with zero errors and matches its schematic in LVS. The channel's benches still simulate the
-core's schematic, because the drawn core's top-plate wiring adds 12% to C7 (see
-`signoff/pending` and the design notes).
+The drawn core (tap 7 sampler, its driver and the C7 pair) covers 6594.9 um2 and carries
+586.2 fF of extracted wiring capacitance (run K). Its layout passes DRC in KLayout and Magic
+with zero errors and matches its schematic in LVS. Its C7 MIM is trimmed to 10.45 um a side,
+so that with the 18.9 fF of its drawn top plate it holds C7. The channel's benches simulate
+the core's schematic with that wire as an estimated load, because the extracted core's gate
+falls 1.1 to 2.7 ns later than the schematic taps' and the response bench then misses the
+attenuation row (see `signoff/pending` and the design notes).
 
 ![core layout](doc/core_layout.png)
 
 Runs:
 
-- E: `signoff run signoff/core.toml` on 2026-12-23 with the final layout: DRC, LVS and
-  extraction pass, the planted MIM fault is caught by LVS, and core_sfdr is met on the
-  extracted core at every corner with mismatch.
-- H: `.ci/run` on a clean clone with an empty HOME, 2026-12-23, one revision before the
-  final one. It ended with SIGNOFF FAIL for the channel: model_agreement read 14.2 dB,
-  because that revision's core bench ran at reltol 1e-4 and overrode the model bench's 1e-5
-  (taken out in the final revision, design notes, Core SFDR limited by the solver), and the
-  cb_bottom_plate fault was not counted as caught (now a listed miss in `signoff/pending`).
-  Nothing else in the circuits or benches differs. `.ci/run` was not rerun on the final
-  revision.
-- I: `signoff sim signoff/channel.toml core --corner C` at tt, ss_cold and ff_hot, and
-  `signoff sim signoff/channel.toml model --corner tt`, on the final revision.
+- H: `.ci/run` on a clean clone with an empty HOME, 2026-12-23, on an earlier revision of
+  the circuits (first core layout, untrimmed C7, no routed phase offsets). The design review
+  quotes figures from it.
+- J: `signoff run signoff/core.toml`, `signoff sim` of single benches (response with the
+  routed phase offsets, model at every corner, boost on the extracted core, core at the
+  crossings) and one run of the channel configuration with the extracted core as tap 7,
+  stopped after its response, core and noise benches, on the working revisions of
+  2026-12-23 (design notes).
+- K: `.ci/run` on a clean clone with an empty HOME, 2026-12-23, on the revision before the
+  documents were brought up to date. Tests passed, `signoff run` ended SIGNOFF OPEN for the
+  channel (22 of 23 rows met, stress open, all four planted faults caught) and SIGNOFF PASS
+  for the core (DRC, LVS, extraction, core_sfdr, the MIM fault caught by LVS). It took
+  2425 s (40.4 minutes) on 8 cores, beside two other ngspice runs of the power deck.
 
 `make channel` runs the whole channel at tt and prints nothing until the run ends, about
 10 minutes later on an idle machine. `make tap-breakdown`, `make crossings`, `make
@@ -135,7 +138,10 @@ ring with its slot's phase, which keeps four channels in step.
 | flow | `bench/flow.py` | the stock ORFS flow of the generator, then setup_slack_ns, hold_slack_ns, route_violations, the clock-gate margins and the phase-fall spread at the slow and fast corners |
 
 Every whole-channel bench drives the channel from the generator through dac bridges with
-300 ps edges and kit buffers (`sky130_fd_sc_hd__buf_2`) simulated as transistors. Inputs come
+300 ps edges and kit buffers (`sky130_fd_sc_hd__buf_2`) simulated as transistors. Each phase
+falls late against the others by its offset in the routed generator (`bench/phase_delays.inc`,
+written by `make phase-delays`), the slow set below 1.7 V, the fast set above 1.9 V and
+their mean at tt. Inputs come
 through 1 kOhm per side and each output is loaded by a kit MIM capacitor equal to CADC. The
 measurements (`bench/measure.py` and the `post_*.py` scripts) have their own tests in
 `tests/test_measure.py`. The noise figure is a `.noise` estimate of the sampled kT/C, since
@@ -160,7 +166,8 @@ what this needs and calls it):
     make check
 
 On this machine (8 cores) `.ci/run` on a clean clone with an empty HOME took 40.4
-minutes of wall time on 2026-12-23 (run H), against an aim of 30. Nine response runs of
+minutes of wall time on 2026-12-23 (runs H and K), against an aim of 30, and one landing run
+took 55.4 minutes. Nine response runs of
 about 16 minutes each under full load set the length. CI ends with SIGNOFF OPEN when only
 the rows in `signoff/pending` fail, and prints that list.
 
