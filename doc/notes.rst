@@ -260,11 +260,10 @@ trimmed MIM, so its capacitance is that of the drawn core. With it the schematic
 The drawn core's gate drive is also below the boost rows: 0.73 to 0.79 of vdd against 0.8,
 and the gate passes a 1.275 V input 1.7 ns (ff_hot), 2.3 ns (tt) and 3.5 ns (ss_cold) after
 the phase edge against 2 ns (boost bench on the extracted core, run J). A larger Cb in the
-core alone was
-tried with the same layout. At 320 fF the boost rose by about 0.015 and core SFDR fell to
-59.8 dB at ss_cold, and at 360 fF the boost rose by about 0.03 and core SFDR read 61.8 dB at
-ss_cold, while the pass time did not move, so Cb stays at 280 fF and the rows stand in
-``signoff/pending`` with their figures.
+core alone was tried with the same layout. At 320 fF the boost rose by about 0.015 and core
+SFDR fell to 59.8 dB at ss_cold, and at 360 fF the boost rose by about 0.03 and core SFDR read
+61.8 dB at ss_cold, while the pass time did not move, so Cb stays at 280 fF. The drawn core's
+drive figures stand in ``signoff/pending`` under the core's place in the channel.
 
 Planted boosted-well fault with the drawn core
 ----------------------------------------------
@@ -369,9 +368,9 @@ the pass time at tt from 3.8 to 2.9 ns. With it the extracted core reads 62.4, 6
 (gate 34 fF, resistor node 16 fF, top plate 25 fF of which 13 fF lie across Cb). When the gate
 charges, the top plate shares about 60 fF of charge with it, so at high inputs the gate barely
 exceeds the input by the input device's threshold and the bottom plate follows slowly. A 360 fF
-Cb in the core lifted the drive but lowered core_sfdr to 61.1 dB at tt, so Cb stays at 280 fF
-and the core's boost, pass and settling rows stay open with their figures. Shorter gate and
-resistor wiring in the layout is the next step.
+Cb in the core lifted the drive but lowered core_sfdr to 61.1 dB at tt, so Cb stayed at
+280 fF, and the gate and resistor wiring were shortened in the second layout (Drawn core in
+the channel).
 
 
 Isolation cells in the synthesized generator
@@ -539,7 +538,7 @@ input (Vppd)    SFDR (dB)
 
 The SFDR falls by about 6 dB for each doubling of the amplitude, as a held cubic term gives.
 At 1.2 Vppd the model reads 100.5 dB where the transistor-level channel bench reads 75.9 dB
-at tt (run K), because the model carries each tap's tracking and held-value nonlinearity but
+at tt with its 468.75 kHz tone (run K), because the model carries each tap's tracking and held-value nonlinearity but
 treats the output switches, the reset and the sharing as ideal. The model's figures are
 therefore those of the sampling taps alone.
 
