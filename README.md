@@ -89,6 +89,8 @@ Runs:
   channel (22 of 23 rows met, stress open, all four planted faults caught) and SIGNOFF PASS
   for the core (DRC, LVS, extraction, core_sfdr, the MIM fault caught by LVS). It took
   2425 s (40.4 minutes) on 8 cores, beside two other ngspice runs of the power deck.
+- L: `.ci/run` again on a clean clone with an empty HOME, on the revision after K's documents
+  and plots, with the same verdicts and figures, in 1841 s (30.7 minutes) on an idle machine.
 
 `make channel` runs the whole channel at tt and prints nothing until the run ends, about
 10 minutes later on an idle machine. `make tap-breakdown`, `make crossings`, `make
@@ -165,9 +167,9 @@ what this needs and calls it):
 
     make check
 
-On this machine (8 cores) `.ci/run` on a clean clone with an empty HOME took 40.4
-minutes of wall time on 2026-12-23 (runs H and K), against an aim of 30, and one landing run
-took 55.4 minutes. Nine response runs of
+On this machine (8 cores) `.ci/run` on a clean clone with an empty HOME took 30.7 minutes
+of wall time on an otherwise idle machine (run L), against an aim of 30, and 40.4 minutes
+beside other simulations (runs H and K). One landing run took 55.4 minutes. Nine response runs of
 about 16 minutes each under full load set the length. CI ends with SIGNOFF OPEN when only
 the rows in `signoff/pending` fail, and prints that list.
 
