@@ -46,7 +46,7 @@ CORE_SIZE = 7
 # instants within a period
 PROBE_ON = (5.5e-9, 8.5e-9)
 PROBE_BEFORE = 5.4e-9
-RON_AT = 8.3e-9
+PROBE_AT = 8.3e-9
 RATE_SPAN = 0.5e-9
 HELD_AT = 22.5e-9
 LEVEL_CHANGE = 24.0e-9
@@ -288,10 +288,10 @@ def fit_size(wave, size, probe_amps):
 
         def drop(when):
             return pin(dc_base + when) - top(dc_base + when)
-        rate = (drop(RON_AT) - drop(RON_AT - RATE_SPAN)) / RATE_SPAN
+        rate = (drop(PROBE_AT) - drop(PROBE_AT - RATE_SPAN)) / RATE_SPAN
         conductance = model_fit.switch_conductance(probe_amps, cap,
-                                                   drop(RON_AT) - drop(PROBE_BEFORE), rate)
-        switch = model_fit.fit_conductance(0.5 * (pin(dc_base + RON_AT) + top(dc_base + RON_AT)),
+                                                   drop(PROBE_AT) - drop(PROBE_BEFORE), rate)
+        switch = model_fit.fit_conductance(0.5 * (pin(dc_base + PROBE_AT) + top(dc_base + PROBE_AT)),
                                            conductance)
 
         # ramp samples where the fitted switch is open carry no sampling delay

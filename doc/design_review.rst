@@ -92,7 +92,7 @@ results table of the README.
      - minor
      - The held-charge error and the even part of the gate-fall timing are each held
        below -73 dB.
-     - ``core`` bench with mismatch; ``model`` bench: agreement 0.82 dB at tt (run I)
+     - ``core`` bench with mismatch; ``model`` bench: agreement 1.63 dB at tt (run K)
    * - R10
      - The channel SFDR tone at 1.09375 MHz puts the taps' third harmonic in the
        stopband, where the filter takes 12 dB off it, so the row reads about 11 dB better
@@ -164,8 +164,9 @@ results table of the README.
      - The core and its sampler carry no ideal element; the other taps get their well
        estimates from a separate subcircuit.
      - ``signoff/core.toml``: LVS match and zero DRC errors; the extracted body well
-       carries 32.4 fF to vdd against 12.7 fF from the estimate (run E); the channel's
-       benches still use the core schematic (design notes, Drawn core in the channel)
+       carries 32.4 fF to vdd against 12.7 fF from the estimate (first layout, run E); the
+       channel's benches still use the core schematic (design notes, Drawn core in the
+       channel)
    * - R18
      - Pulling a gate at Vin + a*vdd to ground puts up to 3.16 V across the pass and charger
        devices.
@@ -197,5 +198,5 @@ results table of the README.
      - minor
      - The plate leaves the reference only after a poly-resistor and MOS-capacitor delay on
        phib.
-     - ``core`` bench: 63.6 dB worst over corners and mismatch on the schematic (run I),
-       62.4 dB on the extracted core (run E)
+     - ``core`` bench: 63.3 dB worst over corners and mismatch on the schematic, 68.0 dB on
+       the extracted core (run K)

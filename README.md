@@ -76,9 +76,15 @@ attenuation row (see `signoff/pending` and the design notes).
 
 Runs:
 
+- E: `signoff run signoff/core.toml` on 2026-12-23 with the first core layout: DRC, LVS and
+  extraction pass, the planted MIM fault is caught by LVS, and core_sfdr is met on the
+  extracted core at every corner with mismatch. The design review quotes figures from it.
 - H: `.ci/run` on a clean clone with an empty HOME, 2026-12-23, on an earlier revision of
   the circuits (first core layout, untrimmed C7, no routed phase offsets). The design review
   quotes figures from it.
+- I: `signoff sim signoff/channel.toml core --corner C` at tt, ss_cold and ff_hot, and
+  `signoff sim signoff/channel.toml model --corner tt`, on the revision after H, with the
+  first core layout and the earlier model fit. The design review quotes figures from it.
 - J: `signoff run signoff/core.toml`, `signoff sim` of single benches (response with the
   routed phase offsets, model at every corner, boost on the extracted core, core at the
   crossings) and one run of the channel configuration with the extracted core as tap 7,
