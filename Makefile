@@ -42,7 +42,7 @@ test-rtl: rtl $(RTL_TESTS:%=build/rtl/%.vvp)
 # terminal probes of every transistor in the stress deck, generated from the netlists
 stress-probes: build/stress/probes.ctl
 
-build/stress/probes.ctl: bench/stress.sp bench/fixture.sp bench/stress_probes.py circuit/channel.sp circuit/share.sp $(CELLS)
+build/stress/probes.ctl: bench/stress.sp bench/fixture.sp bench/stress_probes.py circuit/channel.sp circuit/share.sp circuit/taps.sp $(CELLS)
 	@mkdir -p $(@D)
 	python3 bench/stress_probes.py $(CELLS) --deck bench/stress.sp \
 	    --output $@ --save-output build/stress/save.ctl

@@ -1,5 +1,8 @@
 * whole-channel fixture
 
+* KLU takes the same time steps as the default solver in less than half the time here
+.option klu
+
 * supplies: the interface buffers have their own source, so the channel's current is read alone
 vdd vdd vss dc {vdd}
 vddif vddif vss dc {vdd}

@@ -9,6 +9,9 @@ channel power: whole channel with the synthesized phase generator as kit cells, 
 .include $ROOT/circuit/wells.sp
 .include $ROOT/bench/phase_gen_cells.sp
 
+* KLU takes the same time steps as the default solver in less than half the time here
+.option klu
+
 * supplies: the generator and its clock buffer have their own source, so the split can be read
 vdd vdd vss dc {vdd}
 vddgen vddgen vss dc {vdd}

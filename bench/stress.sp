@@ -22,7 +22,7 @@ bsn sn vss v = {vcm} - {full}*sin(2*pi*{fin}*time)*pwl(time, 0, 1, 1.725u, 1, 1.
 rsp sp inp 1k
 rsn sn inn 1k
 
-* discharged taps and outputs; without uic the rest of the circuit starts biased
+* discharged taps, bottom plates and outputs; without uic the rest of the circuit starts biased
 .ic v(xdut.t0p)=0 v(xdut.t1p)=0 v(xdut.t2p)=0 v(xdut.t3p)=0 v(xdut.t4p)=0
 .ic v(xdut.t5p)=0 v(xdut.t6p)=0 v(xdut.t7p)=0 v(xdut.t8p)=0 v(xdut.t9p)=0
 .ic v(xdut.t10p)=0 v(xdut.t11p)=0 v(xdut.t12p)=0 v(xdut.t13p)=0 v(xdut.t14p)=0
@@ -30,6 +30,10 @@ rsn sn inn 1k
 .ic v(xdut.t5n)=0 v(xdut.t6n)=0 v(xdut.t7n)=0 v(xdut.t8n)=0 v(xdut.t9n)=0
 .ic v(xdut.t10n)=0 v(xdut.t11n)=0 v(xdut.t12n)=0 v(xdut.t13n)=0 v(xdut.t14n)=0
 .ic v(outp)=0 v(outn)=0
+.ic v(xdut.b0p)=0 v(xdut.b1p)=0 v(xdut.b2p)=0 v(xdut.b3p)=0 v(xdut.b4p)=0 v(xdut.b5p)=0 v(xdut.b6p)=0 v(xdut.xtap7.botp)=0
+.ic v(xdut.b8p)=0 v(xdut.b9p)=0 v(xdut.b10p)=0 v(xdut.b11p)=0 v(xdut.b12p)=0 v(xdut.b13p)=0 v(xdut.b14p)=0
+.ic v(xdut.b0n)=0 v(xdut.b1n)=0 v(xdut.b2n)=0 v(xdut.b3n)=0 v(xdut.b4n)=0 v(xdut.b5n)=0 v(xdut.b6n)=0 v(xdut.xtap7.botn)=0
+.ic v(xdut.b8n)=0 v(xdut.b9n)=0 v(xdut.b10n)=0 v(xdut.b11n)=0 v(xdut.b12n)=0 v(xdut.b13n)=0 v(xdut.b14n)=0
 
 .control
 set num_threads=1

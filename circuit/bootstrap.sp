@@ -2,7 +2,7 @@
 
 * cc = 50 fF: a larger kick helps ff_hot and overshoots the control at ss_cold, a smaller one
 * is divided down by the drawn control wiring (swept 40 to 100 fF with the layout)
-.subckt bootstrap ref gate body top phi phib vdd vss k=1 cb=280 cc=50 lr=20
+.subckt bootstrap ref gate body top mid ctl phi phib vdd vss k=1 cb=280 cc=50 lr=20
 
 * local inverter: the turn-off kick follows phi, not phib, to set the sampling instant; its
 * 2 um pull-down lets the kick fall slowly at turn-on, so ctl never goes below the plate

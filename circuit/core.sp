@@ -1,12 +1,16 @@
 * tap 7 sampler with its capacitor pair
 
-.subckt core inp inn topp topn ph vdd vss
+* the drawn Cb of 280 fF: the core schematic carries no wiring, so half the taps' unit Cb gives
+* it the boost of a wired tap
 
-xsamp inp inn topp topn ph vdd vss bodyp bodyn cbp cbn sampler w=4
+.subckt core inp inn topp topn ph share vdd vss
 
-* c7 = 225.3 fF, 10.45 um square: with the 18.9 fF of wiring on the drawn top plate it holds
-* the 243.2 fF and the 1 fF of estimated wire that the other taps carry
-xc7p topp vss sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
-xc7n topn vss sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+xsamp inp inn topp topn botp botn ph share vdd vss gatep gaten cbp cbn midp midn ctlp ctln
++ bodyp bodyn sampler w=4 cbunit=280
+
+* c7 of 10.43 um (223.9 fF): with the 19.5 fF of the drawn top plate (10.5 fF of fringe to
+* its own bottom plate, 9.0 fF to the rest) it holds the 243.2 fF of the tap table
+xc7p topp botp sky130_fd_pr__cap_mim_m3_1 w=10.43 l=10.43
+xc7n topn botn sky130_fd_pr__cap_mim_m3_1 w=10.43 l=10.43
 
 .ends core

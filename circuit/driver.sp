@@ -1,10 +1,20 @@
 * phase driver: non-overlapping phi and phib from one logic phase
 
-.subckt driver ph phi phib vdd vss k=1
+.subckt driver ph phi phib vdd vss k=1 dl=1
 
-* input inverter, minimum size, it drives only the two nor gates
-xinp a ph vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xinn a ph vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* late copy of the phase: two inverters, the first loaded by a gate capacitor
+xd1p d1 ph vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xd1n d1 ph vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd1c vss d1 vss vss sky130_fd_pr__nfet_01v8 w={dl} l=1 ad={0.29*dl} as={0.29*dl} pd={2*dl+0.58} ps={2*dl+0.58}
+xd2p phx d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xd2n phx d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* input nor: a falls as the phase rises and rises only once the late copy has fallen too, so
+* the bootstraps turn off after the bottom-plate switches, which see the phase itself
+xinp1 as ph vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xinp2 a phx as vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xinn1 a ph vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xinn2 a phx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * nor on the phi side, gated by phib so phi rises only after phib has fallen; twice the
 * minimum width, since half of it let phi rise 2 ns late across the drawn core's wiring

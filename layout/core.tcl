@@ -1,7 +1,11 @@
 # device sizes in um: generator, width, length (a resistor has its length alone); capacitors
-# xcb and xcc in fF, xc7 as its side
+# xcb and xcc in fF, xc7 as its side. xplate is the sampler's xbotp and xbotn, since the
+# bootstrap already has an xbot.
 array set size {
-    xinp  {pfet_01v8 0.84 0.15}  xinn  {nfet_01v8 0.42 0.15}
+    xd1p  {pfet_01v8 0.84 0.15}  xd1n  {nfet_01v8 0.42 0.15}  xd1c {nfet_01v8 1 1}
+    xd2p  {pfet_01v8 0.84 0.15}  xd2n  {nfet_01v8 0.42 0.15}
+    xinp1 {pfet_01v8 1.68 0.15}  xinp2 {pfet_01v8 1.68 0.15}
+    xinn1 {nfet_01v8 0.42 0.15}  xinn2 {nfet_01v8 0.42 0.15}
     xn1p1 {pfet_01v8 1.68 0.15}  xn1p2 {pfet_01v8 1.68 0.15}
     xn1n1 {nfet_01v8 0.84 0.15}  xn1n2 {nfet_01v8 0.84 0.15}
     xb1p  {pfet_01v8 1.68 0.15}  xb1n  {nfet_01v8 0.84 0.15}
@@ -20,27 +24,35 @@ array set size {
     xdum  {nfet_01v8 4 0.15}     xctlg {nfet_01v8 0.42 1}
     xbotb {nfet_01v8 0.5 0.15}   xdelayc {nfet_01v8 2 2}
     xgcas {nfet_01v8 0.5 0.15}   xgdis {nfet_01v8 0.5 0.15}
+    xbg1p {pfet_01v8 1.6 0.15}   xbg2p {pfet_01v8 1.6 0.15}
+    xbg1n {nfet_01v8 0.42 0.15}  xbg2n {nfet_01v8 0.42 0.15}
+    xbgip {pfet_01v8 2 0.15}     xbgin {nfet_01v8 2 0.15}
+    xplate {nfet_01v8 10 0.15}
     xshape {res_high_po_0p35 20}  xdelay {res_high_po_0p35 20}
-    xcb 280  xcc 50  xc7 10.45
+    xcb 280  xcc 50  xc7 10.43
 }
 
 # floorplan; a dash among the half nets leaves a riser column empty, quiet nets take their
 # tracks in the order given, and the upper nets run their tracks on metal 3
 set pitch 0.45
 set riser_pitch 0.6
-set center_nets {ph phi phib vdd vss a n1 n1b n2 n2b}
+set center_nets {d1 phx a n1 n1b vss vdd phi bg ph share bgb n2 n2b phib}
 set half_nets {bodyp offp ctlbp latep gmidp lowp inp - topp}
 set shared {vdd vss ph phi phib}
-set ports {inp inn topp topn ph vdd vss}
+set ports {inp inn topp topn ph share vdd vss}
 set quiet {gatep gaten cbp cbn ctlp ctln topp topn midp midn}
 set upper {gatep gaten midp midn}
 
 # driver rows from the axis outwards, left and right of the riser column: drain, gate, source
 set driver {
-    V -1 { {tap vdd} {xinp a ph vdd} {xn1p1 n1s a vdd} {xn1p2 n1 phib n1s} {xb1p n1b n1 vdd} {xb2p phi n1b vdd} }
-    V 1  { {tap vdd} {xn2p1 n2s ph vdd} {xn2p2 n2 phi n2s} {xb3p n2b n2 vdd} {xb4p phib n2b vdd} }
-    S -1 { {tap vss} {xinn a ph vss} {xn1n1 n1 a vss} {xn1n2 n1 phib vss} {xb1n n1b n1 vss} {xb2n phi n1b vss} }
-    S 1  { {tap vss} {xn2n1 n2 ph vss} {xn2n2 n2 phi vss} {xb3n n2b n2 vss} {xb4n phib n2b vss} }
+    V -1 { {tap vdd} {xd1p d1 ph vdd} {xd2p phx d1 vdd} {xinp1 as ph vdd} {xinp2 a phx as}
+           {xn1p1 n1s a vdd} {xn1p2 n1 phib n1s} {xb1p n1b n1 vdd} {xb2p phi n1b vdd} }
+    V 1  { {tap vdd} {xbg1p bgs ph vdd} {xbg2p bgb share bgs} {xbgip bg bgb vdd}
+           {xn2p1 n2s ph vdd} {xn2p2 n2 phi n2s} {xb3p n2b n2 vdd} {xb4p phib n2b vdd} }
+    S -1 { {tap vss} {xd1n d1 ph vss} {xd2n phx d1 vss} {xinn1 a ph vss} {xinn2 a phx vss}
+           {xn1n1 n1 a vss} {xn1n2 n1 phib vss} {xb1n n1b n1 vss} {xb2n phi n1b vss} }
+    S 1  { {tap vss} {xd1c vss d1 vss} {xbg1n bgb ph vss} {xbg2n bgb share vss} {xbgin bg bgb vss}
+           {xn2n1 n2 ph vss} {xn2n2 n2 phi vss} {xb3n n2b n2 vss} {xb4n phib n2b vss} }
 }
 
 # one half, p side, from the axis outwards; the n side is its mirror image. A slot keeps
@@ -62,7 +74,7 @@ set half {
 }
 
 # capacitors of one half: name, top net, bottom net
-set caps { {xc7 topp vss} {xcc ctlp offp} {xcb cbp bodyp} }
+set caps { {xc7 topp botp} {xcc ctlp offp} {xcb cbp bodyp} }
 
 proc um {value} { return [expr {round($value * 200)}] }
 proc grid {value} { return [expr {round($value * 100) / 100.0}] }
@@ -138,10 +150,11 @@ proc element {row name x sign nets} {
         $cellbottom [expr {$yg + 0.185}] [list w $w l $l] $align] $step]
 }
 
+set center_half [expr {([llength $center_nets] - 1) * $riser_pitch / 2.0}]
 set elements {}
 set reach 0
 foreach {row sign list} $driver {
-    set cursor [expr {4.0 * $sign}]
+    set cursor [expr {($center_half + 1.3) * $sign}]
     foreach item $list {
         set connections [expr {[lindex $item 0] eq "tap" ? $item : [lrange $item 1 end]}]
         lassign [element $row [lindex $item 0] $cursor $sign $connections] center entry step
@@ -177,7 +190,6 @@ foreach element $elements {
         if {[lsearch $nets($row,$dir) $net] < 0} { lappend nets($row,$dir) $net }
     }
 }
-lappend nets(B,sd) vdd
 set nets(B,sd) [lsort -unique $nets(B,sd)]
 
 foreach row $rows {
@@ -263,14 +275,15 @@ set shape_y [expr {$track(B,sd,gatep) + $shape_end}]
 
 # capacitor tier: buses, then the plates; a slot net lands on its top plate through a via
 # stack right above its riser. The c7 pair and its ring sit lower, at the axis between the
-# bootstrap rows, so that the top plate riser ends at row B.
+# bootstrap rows, so that the top plate riser ends at row B. The risers that pass the pair
+# (vdd, phi and bg) stand mid-column, in the gap between its plates.
 set bus_nets {bodyp offp}
 set cap_bottom [expr {$y + 0.5 + 3.0 + ([llength $bus_nets] - 1) * 0.8 + 0.2}]
 foreach net $bus_nets { set bus($net) [expr {$cap_bottom - 3.0 - [lsearch $bus_nets $net] * 0.8}] }
 set bus(topp) [expr {$c7_bottom - 3.0}]
 set ring_bottom [expr {$c7_bottom - 2.2}]
 set links {}
-set capm_left 1.0
+set capm_left 2.2
 foreach item $caps {
     lassign $item name topnet bottomnet
     set w [side $name]
@@ -283,13 +296,14 @@ foreach item $caps {
         set x [expr {$name eq "xc7" ? $capm_right - 1.0 : $capm_left + 1.0}]
         lappend links [list $topnet $x bus [expr {$bottom + 0.8}]]
     }
-    if {$bottomnet ne "vss"} { lappend links [list $bottomnet [expr {$capm_right + 1.4}] bus [expr {$cap_bottom + 0.3}]] }
     if {$name eq "xc7"} {
+        set c7_right $capm_right
         set c7_outer [expr {$capm_right + 1.66}]
         set c7_top [expr {$c7_bottom + $w}]
         # xcc starts inside the riser columns so that Cb lies over the cbp slot
         set capm_left [expr {$half_x0 - 1.8}]
     } else {
+        lappend links [list $bottomnet [expr {$capm_right + 1.4}] bus [expr {$cap_bottom + 0.3}]]
         set capm_left [expr {$capm_right + 1.66 + 1.5}]
     }
 }
@@ -301,8 +315,18 @@ foreach link $links {
 }
 lappend levels(vss) [expr {$ring_bottom + 0.4}]
 
+# each bottom-plate switch stands under the outer margin of its c7 plate, with the drain
+# wired straight up into the plate and the source down to the ring. One bg track under both
+# plates reaches the two gates.
+lassign $size(xplate) plate_type plate_w plate_l
+set plate_dx [expr {$plate_l / 2.0 + 0.145}]
+set plate_x [expr {$c7_right + 0.55 + $plate_dx}]
+set plate_y [expr {$c7_bottom + [side xc7] / 2.0 + 0.155}]
+set plate_gate [expr {$plate_y + $plate_w / 2.0 + 0.12}]
+lappend levels(bg) $plate_gate
+
 # riser columns
-foreach net $center_nets { set riser($net) [expr {-2.7 + [lsearch $center_nets $net] * $riser_pitch}] }
+foreach net $center_nets { set riser($net) [expr {[lsearch $center_nets $net] * $riser_pitch - $center_half}] }
 foreach net $half_nets {
     set x [expr {$half_riser_x + [lsearch $half_nets $net] * $riser_pitch}]
     if {[info exists riser($net)]} { error "$net has a slot and a column" }
@@ -326,6 +350,8 @@ foreach element $elements {
 }
 
 foreach sign {1 -1} {
+    place [expr {$sign > 0 ? "p_" : "n_"}]xplate sky130_fd_pr__$plate_type [expr {$plate_x * $sign}] $plate_y "" \
+        w $plate_w l $plate_l guard 0 topc 1 botc 0
     place [expr {$sign > 0 ? "p_" : "n_"}]xshape sky130_fd_pr__res_high_po_0p35 [expr {$shape_x * $sign}] $shape_y "" \
         l [lindex $size(xshape) 1] guard 0
 }
@@ -359,10 +385,13 @@ foreach sign {1 -1} {
     set x2 [expr {[tcl::mathfunc::max {*}$xs] + 2.0}]
     box values [um [expr {$sign > 0 ? $x1 : -$x2}]] [um $dnw_bottom] [um [expr {$sign > 0 ? $x2 : -$x1}]] [um $dnw_top]
     sky130::deep_nwell_draw
+
+    # the tap sits on the top edge, right under the vdd track of row T
     set tap_x [expr {($x1 + 1.0) * $sign}]
-    square mcon $tap_x [expr {$dnw_bottom - 0.03}] 0.085
-    square m1 $tap_x [expr {$dnw_bottom - 0.03}] 0.16
-    lappend extra [list vdd $tap_x [expr {$dnw_bottom - 0.03}] B sd]
+    set tap_y [expr {$dnw_top + 0.03}]
+    square mcon $tap_x $tap_y 0.085
+    rect m1 [expr {$tap_x-0.16}] [expr {$tap_y-0.16}] [expr {$tap_x+0.16}] [expr {$track(T,sd,vdd)+0.13}]
+    lappend dnw_taps $tap_x
 }
 foreach row {V T} {
     foreach sign {1 -1} {
@@ -409,10 +438,7 @@ foreach element $elements {
         strap $net $tx $ty $track($row,$dir,$net)
     }
 }
-foreach item $extra {
-    lassign $item net x y row dir
-    strap $net $x $y $track($row,$dir,$net)
-}
+foreach x $dnw_taps { reach vdd $track(T,sd,vdd) $x }
 foreach sign {1 -1} {
     set x [expr {$shape_x * $sign}]
     foreach {net y row} [list gatep [expr {$shape_y - $shape_end}] B midp [expr {$shape_y + $shape_end}] T] {
@@ -472,13 +498,43 @@ foreach sign {1 -1} {
     }
 }
 
-# dummy ring on metal 3 around the c7 pair, tied to vss through both bottom plates
+# dummy ring on metal 3 around the c7 pair, on vss
 set ring_top [expr {$c7_top + 1.4}]
-rect m3 [expr {-$c7_outer-0.8}] $ring_bottom [expr {$c7_outer+0.8}] [expr {$ring_bottom+0.8}]
-rect m3 [expr {-$c7_outer-0.8}] $ring_top [expr {$c7_outer+0.8}] [expr {$ring_top+0.8}]
-rect m3 [expr {-$c7_outer-0.8}] $ring_bottom [expr {-$c7_outer+0.1}] [expr {$ring_top+0.8}]
-rect m3 [expr {$c7_outer-0.1}] $ring_bottom [expr {$c7_outer+0.8}] [expr {$ring_top+0.8}]
-via2 $riser(vss) [expr {$ring_bottom + 0.4}]
+set ring_inner [expr {$c7_outer + 1.2}]
+set ring_outer [expr {$ring_inner + 0.8}]
+set ring_y [expr {$ring_bottom + 0.4}]
+rect m3 [expr {-$ring_outer}] $ring_bottom $ring_outer [expr {$ring_bottom+0.8}]
+rect m3 [expr {-$ring_outer}] $ring_top $ring_outer [expr {$ring_top+0.8}]
+rect m3 [expr {-$ring_outer}] $ring_bottom [expr {-$ring_inner}] [expr {$ring_top+0.8}]
+rect m3 $ring_inner $ring_bottom $ring_outer [expr {$ring_top+0.8}]
+via2 $riser(vss) $ring_y
+
+# bottom-plate switch wiring
+set plate_sd [expr {$plate_y - 0.155}]
+set plate_low [expr {$plate_sd - $plate_w / 2.0}]
+set plate_high [expr {$plate_sd + $plate_w / 2.0}]
+foreach sign {1 -1} {
+    set drain [expr {($plate_x - $plate_dx) * $sign}]
+    rect m1 [expr {$drain-0.13}] $plate_low [expr {$drain+0.13}] $plate_high
+    rect m2 [expr {$drain-0.14}] [expr {$plate_low+0.1}] [expr {$drain+0.14}] [expr {$plate_high-0.1}]
+    for {set y [expr {$plate_low + 0.3}]} {$y < $plate_high - 0.8} {set y [expr {$y + 1.0}]} {
+        via1 $drain $y
+        via2 $drain [expr {$y + 0.5}]
+    }
+
+    set source [expr {($plate_x + $plate_dx) * $sign}]
+    rect m1 [expr {$source-0.13}] [expr {$ring_y+0.34}] [expr {$source+0.13}] $plate_sd
+    set tap [expr {$plate_low - 0.6}]
+    square psd $source $tap 0.21
+    square psc $source $tap 0.085
+    rect li [expr {$source-0.085}] [expr {$tap-0.165}] [expr {$source+0.085}] [expr {$tap+0.165}]
+    square mcon $source $tap 0.085
+    via1 $source [expr {$ring_y + 0.5}]
+    rect m2 [expr {$source-0.14}] [expr {$ring_y-0.16}] [expr {$source+0.14}] [expr {$ring_y+0.66}]
+    via2 $source $ring_y
+}
+rect m1 [expr {-$plate_x-0.16}] [expr {$plate_gate-0.13}] [expr {$plate_x+0.16}] [expr {$plate_gate+0.13}]
+via1 $riser(bg) $plate_gate
 
 # port labels on the risers
 set index 1
