@@ -19,6 +19,8 @@ rsn sn inn 1k
 .control
 set num_threads=1
 save v(outp) v(outn) v(ph15) v(vdd) i(vdd)
+* trtol stays at the 1 that the generator's XSPICE devices force: at 7 the shared charge
+* carried solver distortion, 62.1 dB of SFDR against 80.4 dB
 tran 50p 7.4u 0 1n
 let vout = v(outp) - v(outn)
 let half = mean(v(vdd))/2

@@ -7,6 +7,9 @@ import numpy as np
 
 TAP_CAPS_FF = (19.2, 44.8, 80.8, 124.0, 168.0, 207.2, 233.6, 243.2,
                233.6, 207.2, 168.0, 124.0, 80.8, 44.8, 19.2)
+TAP_WIDTHS_UM = (0.42, 0.74, 1.33, 2.04, 2.76, 3.41, 3.84, 4.0,
+                 3.84, 3.41, 2.76, 2.04, 1.33, 0.74, 0.42)
+CORE_TAP = 7
 CLOCK_PERIOD_S = 25e-9
 TAP_COUNT = len(TAP_CAPS_FF)
 FRAME_COUNT = TAP_COUNT + 1
@@ -169,6 +172,137 @@ def weights_from_frames(outputs, step):
     if not math.isfinite(step) or step == 0.0:
         raise ValueError(f"step must be finite and nonzero, got {step}")
     return (out[:TAP_COUNT] - out[TAP_COUNT]) / step
+
+
+# sampling instants from the response bench
+
+# tap-node wiring and bottom-plate parasitic per 243.2 fF of tap, as estimated in the tap
+# table (core_wire, core_bottom), and the junctions per um of switch from a charge-step run at tt
+TOP_WIRE_FF = 9.0
+BOTTOM_WIRE_FF = 8.5
+TOP_JUNCTION_FF_PER_UM = 2.05
+BOTTOM_JUNCTION_FF_PER_UM = 3.9
+# tap 7 is the core schematic: the channel puts the drawn top plate (fringe and wire) on its
+# tap node, and its bottom plate carries no estimate; junctions from the same charge-step run
+CORE_TOP_WIRE_FF = 19.5
+CORE_TOP_JUNCTION_FF = 8.25
+CORE_BOTTOM_FF = 15.6
+
+# a top gate above its input by more than this at a step edge still conducts
+GATE_LIMIT_V = 0.5
+# the deck prints -100 V where no time point lies within a step edge
+GATE_FLOOR_V = -10.0
+
+
+def tap_parasitics_ff():
+    # the tap table's Ci holds the tap-node wiring, which is not across the plates
+    plates, top, bottom = [], [], []
+    for tap, (cap, width) in enumerate(zip(TAP_CAPS_FF, TAP_WIDTHS_UM)):
+        if tap == CORE_TAP:
+            wire = CORE_TOP_WIRE_FF
+            top.append(wire + CORE_TOP_JUNCTION_FF)
+            bottom.append(CORE_BOTTOM_FF)
+        else:
+            ratio = cap / TAP_CAPS_FF[CORE_TAP]
+            wire = TOP_WIRE_FF * ratio
+            top.append(wire + TOP_JUNCTION_FF_PER_UM * width)
+            bottom.append(BOTTOM_WIRE_FF * ratio + BOTTOM_JUNCTION_FF_PER_UM * width)
+        plates.append(cap - wire)
+    return np.array(plates), np.array(top), np.array(bottom)
+
+
+def late_fraction(cap, top, bottom):
+    # beta: the part of the shared charge that the top node takes when its switch opens
+    c, ctp, cbp = (np.asarray(value, dtype=float) for value in (cap, top, bottom))
+    if not (np.all(np.isfinite(c)) and np.all(np.isfinite(ctp)) and np.all(np.isfinite(cbp))):
+        raise ValueError("capacitances must be finite")
+    if np.any(c <= 0.0) or np.any(ctp < 0.0) or np.any(cbp < 0.0):
+        raise ValueError("tap capacitance must be positive and parasitics not negative")
+    return (ctp + c * cbp / (c + cbp)) / (c + ctp)
+
+
+def tap_late_fractions():
+    return late_fraction(*tap_parasitics_ff())
+
+
+def effective_instants(bottom_s, top_s, fractions):
+    b, t, k = (np.asarray(value, dtype=float) for value in (bottom_s, top_s, fractions))
+    if b.ndim != 1 or b.size == 0 or b.shape != t.shape or b.shape != k.shape:
+        raise ValueError("bottom and top openings and fractions must be equal-length vectors")
+    if not (np.all(np.isfinite(b)) and np.all(np.isfinite(t)) and np.all(np.isfinite(k))):
+        raise ValueError("openings and fractions must be finite")
+    early = np.nonzero(t < b)[0]
+    if early.size:
+        tap = early[0]
+        raise ValueError(f"tap {tap}: top switch opens {(b[tap] - t[tap]) * 1e12:.0f} ps "
+                         "before its bottom plate")
+    return b + k * (t - b)
+
+
+def read_instants(text):
+    bottom = read_indexed(text, "bottom", TAP_COUNT)
+    top = read_indexed(text, "top", TAP_COUNT)
+    return bottom, top, effective_instants(bottom, top, tap_late_fractions())
+
+
+class Spread(NamedTuple):
+    rms_s: float
+    max_s: float
+    tap: int
+
+
+def instant_spread(instants_s):
+    t = np.asarray(instants_s, dtype=float)
+    if t.shape != (TAP_COUNT,) or not np.all(np.isfinite(t)):
+        raise ValueError(f"expected {TAP_COUNT} finite instants")
+    error = t - ideal_times_s()
+    deviation = error - error.mean()
+    tap = int(np.argmax(np.abs(deviation)))
+    return Spread(float(np.sqrt(np.mean(deviation ** 2))), float(abs(deviation[tap])), tap)
+
+
+def longest_open_delay(bottom_s, top_s):
+    b, t = np.asarray(bottom_s, dtype=float), np.asarray(top_s, dtype=float)
+    if b.ndim != 1 or b.size == 0 or b.shape != t.shape:
+        raise ValueError("bottom and top openings must be equal-length vectors")
+    delay = t - b
+    if not np.all(np.isfinite(delay)):
+        raise ValueError("openings must be finite")
+    tap = int(np.argmax(delay))
+    return float(delay[tap]), tap
+
+
+def read_step_gates(text):
+    # stepgate TAP SIDE VOLTS, the highest top gate over its input at any step edge
+    gates = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields or fields[0] != "stepgate":
+            continue
+        garbled = f"line {number}: garbled stepgate line: {line.strip()!r}"
+        if len(fields) != 4 or fields[2] not in ("p", "n"):
+            raise ValueError(garbled)
+        try:
+            tap, volts = int(fields[1]), float(fields[3])
+        except ValueError:
+            raise ValueError(garbled) from None
+        if not 0 <= tap < TAP_COUNT or not math.isfinite(volts):
+            raise ValueError(garbled)
+        if volts < GATE_FLOOR_V:
+            raise ValueError(f"line {number}: tap {tap} {fields[2]}: no time point at a step edge")
+        if (tap, fields[2]) in gates:
+            raise ValueError(f"line {number}: tap {tap} {fields[2]} appears twice")
+        gates[tap, fields[2]] = volts
+    missing = [f"{tap}{side}" for side in "pn" for tap in range(TAP_COUNT) if (tap, side) not in gates]
+    if missing:
+        raise ValueError(f"{len(missing)} of {2 * TAP_COUNT} stepgate lines missing (first: "
+                         + " ".join(missing[:8]) + ")")
+    return gates
+
+
+def raised_gates(gates, limit=GATE_LIMIT_V):
+    raised = [(volts, tap, side) for (tap, side), volts in gates.items() if volts > limit]
+    return sorted(raised, reverse=True)
 
 
 # terminal stress

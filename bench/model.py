@@ -5,6 +5,7 @@ import re
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -50,9 +51,10 @@ PROBE_AT = 8.3e-9
 RATE_SPAN = 0.5e-9
 HELD_AT = 22.5e-9
 LEVEL_CHANGE = 24.0e-9
-CHARGE_ON = (15.0e-9, 16.0e-9)
-CHARGE_BEFORE = 14.5e-9
-CHARGE_AFTER = 17.5e-9
+# the charge step for the capacitance comes while share holds the bottom plates on vss
+CHARGE_ON = (18.5e-9, 19.5e-9)
+CHARGE_BEFORE = 18.0e-9
+CHARGE_AFTER = 20.5e-9
 EDGE = 50e-12
 RAMP_CLEARANCE = 3e-9
 
@@ -63,7 +65,13 @@ CIRCUIT_FILES = {
     "sampler": "circuit/sampler.sp",
     "sampler_wells": "circuit/wells.sp",
 }
-CORE_RELTOL = 1e-5
+# The core's held cubic term is about 1 uV at full scale. At reltol 1e-5 the core run reads
+# its third harmonic at the solver's floor near -104 dBc, and the fit of the core swings from
+# run to run, so the fit and the core run both use 1e-6.
+RELTOL = 1e-6
+PARALLEL_RUNS = 2
+# a top gate above its tap node by more than this when the plates are grounded still conducts
+OPEN_GATE_V = 0.3
 CORE_BIN = 3
 CORE_COUNT = 128
 TONE_BINS = (36, 44)
@@ -163,6 +171,16 @@ def probe_points():
     return points
 
 
+def gate_node(size, side):
+    return f"xt{size}.xdut.gate{side}" if size == CORE_SIZE else f"g{size}{side}"
+
+
+def fit_nodes(size):
+    return ["vdd", f"s{size}"] + [f"{kind}{size}{side}" for side in model_fit.SIDES
+                                  for kind in ("i", "t")] + [gate_node(size, side)
+                                                             for side in model_fit.SIDES]
+
+
 def write_fit_deck(folder, header, netlist):
     points = input_points()
     (folder / "stimulus.sp").write_text(
@@ -170,20 +188,37 @@ def write_fit_deck(folder, header, netlist):
         f"vsn sn vss pwl({pwl((t, 0.9 - v / 2) for t, v in points)})\n"
         f"vunit unit vss pwl({pwl(probe_points())})\n"
         f".include buffer.sp\n")
-    deck = (BENCH / "model_taps.sp").read_text()
-    deck = (deck.replace("@HEADER@", header).replace("@NETLIST@", netlist)
-            .replace("@INCLUDES@", circuit_includes(netlist))
-            .replace("@STOP@", f"{STOP_PERIODS * PERIOD:.6e}"))
-    (folder / "model_taps.sp").write_text(deck)
+    template = (BENCH / "model_taps.sp").read_text()
+    template = (template.replace("@HEADER@", header).replace("@NETLIST@", netlist)
+                .replace("@INCLUDES@", circuit_includes(netlist))
+                .replace("@RELTOL@", f"{RELTOL:g}")
+                .replace("@STOP@", f"{STOP_PERIODS * PERIOD:.6e}"))
+    for size in range(SIZES):
+        (folder / f"fit_{size}.sp").write_text(fit_deck(template, size))
 
 
-def write_core_deck(folder, header, netlist):
-    # The core bench's own deck, with a tighter tolerance. At the default reltol of 1e-3 the
-    # solver's error alone gives the core a third harmonic near -74 dBc at tt.
-    lines = (ROOT / "bench/core.sp").read_text().splitlines()
-    deck = [lines[0], f".include {header}", f".include {netlist}", ".include buffer.sp",
-            f".option reltol={CORE_RELTOL}"]
-    (folder / "model_core.sp").write_text("\n".join(deck + lines[1:]) + "\n")
+def fit_deck(template, size):
+    # the template instantiates every size, one xt line each; a deck keeps its own size's line
+    lines = template.splitlines()
+    sizes = [int(match.group(1)) for match in map(re.compile(r"xt(\d+) ").match, lines) if match]
+    if sorted(sizes) != list(range(SIZES)):
+        raise BenchError(f"the fit deck must hold one xt line for each of sizes 0 to {SIZES - 1}")
+    kept = [line for line in lines if not re.match(r"xt\d+ ", line) or line.startswith(f"xt{size} ")]
+    deck = "\n".join(kept) + "\n"
+    return (deck.replace("@DATA@", f"fit_{size}.dat")
+            .replace("@NODES@", " ".join(f"v({node})" for node in fit_nodes(size))))
+
+
+def write_core_deck(folder, header, netlist, source=ROOT / "bench/core.sp"):
+    # The core bench's own deck at the fit's tolerance. The deck sets its own reltol, and a
+    # later option overrides an earlier one, so this one goes in just before the control block.
+    lines = Path(source).read_text().splitlines()
+    control = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
+    if len(control) != 1:
+        raise BenchError(f"{Path(source).name} must hold exactly one .control block")
+    deck = ([lines[0], f".include {header}", f".include {netlist}", ".include buffer.sp"]
+            + lines[1:control[0]] + [f".option reltol={RELTOL:g}"] + lines[control[0]:])
+    (folder / "model_core.sp").write_text("\n".join(deck) + "\n")
 
 
 # runs
@@ -215,10 +250,22 @@ def check_spice_log(path, done=None):
 
 
 def run_spice(folder):
-    runs = [(start(["ngspice", "-b", "model_taps.sp"], folder, "model_taps.log"), "fit run"),
-            (start(["ngspice", "-b", "model_core.sp"], folder, "model_core.log"), "core run")]
-    finish(runs)
-    check_spice_log(folder / "model_taps.log", "fit run done")
+    # the core run first, as the longest
+    decks = ["model_core.sp"] + [f"fit_{size}.sp" for size in reversed(range(SIZES))]
+
+    def run(deck):
+        with open(folder / Path(deck).with_suffix(".log"), "w") as handle:
+            return subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
+                                  stderr=subprocess.STDOUT).returncode
+
+    with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
+        statuses = list(pool.map(run, decks))
+    failures = [f"{deck} exited with status {status}"
+                for deck, status in zip(decks, statuses) if status != 0]
+    if failures:
+        raise BenchError("; ".join(failures))
+    for size in range(SIZES):
+        check_spice_log(folder / f"fit_{size}.log", "fit run done")
     return check_spice_log(folder / "model_core.log")
 
 
@@ -242,23 +289,108 @@ def run_model(folder, params):
 
 # fitting
 
-def read_waves(path):
-    with open(path) as handle:
-        names = handle.readline().split()
-    data = np.loadtxt(path, skiprows=1)
-    if data.ndim != 2 or data.shape[1] != len(names) or not np.all(np.isfinite(data)):
-        raise BenchError(f"{path.name} is garbled")
-    time = data[:, 0]
-    if np.any(np.diff(time) <= 0.0) or time[-1] < (STOP_PERIODS - 0.2) * PERIOD:
-        raise BenchError(f"{path.name} does not cover the run")
+class Waves:
+    def __init__(self, path):
+        self.name = Path(path).name
+        with open(path) as handle:
+            self.names = handle.readline().split()
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+        if data.shape[1] != len(self.names) or not np.all(np.isfinite(data)):
+            raise BenchError(f"{self.name} is garbled")
+        self.time = data[:, 0]
+        if np.any(np.diff(self.time) <= 0.0) or self.time[-1] < (STOP_PERIODS - 0.2) * PERIOD:
+            raise BenchError(f"{self.name} does not cover the run")
+        self.data = data
 
-    def wave(node):
+    def trace(self, node):
         try:
-            column = names.index(f"v({node})")
+            return self.data[:, self.names.index(f"v({node})")]
         except ValueError:
-            raise BenchError(f"{path.name} lacks v({node})") from None
-        return lambda when: np.interp(when, time, data[:, column])
-    return wave
+            raise BenchError(f"{self.name} lacks v({node})") from None
+
+    def __call__(self, node):
+        values = self.trace(node)
+        return lambda when: np.interp(when, self.time, values)
+
+
+# top switch against the bottom plates
+
+def fit_reads():
+    # each period that the fit reads, with its first read: the charge step, the ramp, the levels
+    reads = [(CAP_PERIOD, CHARGE_BEFORE)]
+    return reads + [(period, HELD_AT) for period in range(TRIANGLE_FIRST + 1, STOP_PERIODS)]
+
+
+def grounding_instants(time, share, level, reads):
+    # The plates are grounded where share first rises through level after the phase falls.
+    # That must come before the period's first read, and share must stay up until the last.
+    time = np.asarray(time, dtype=float)
+    share = np.asarray(share, dtype=float)
+    rising = np.nonzero((share[:-1] < level) & (share[1:] >= level))[0]
+    instants = []
+    for period, first in reads:
+        base = period * PERIOD
+        found = rising[(time[rising + 1] >= base + FALL) & (time[rising] <= base + first)]
+        if found.size == 0:
+            raise BenchError(f"period {period}: share does not rise through {level:.3f} V "
+                             "between the phase's fall and the first read")
+        index = found[0]
+        fraction = (level - share[index]) / (share[index + 1] - share[index])
+        instant = time[index] + fraction * (time[index + 1] - time[index])
+        if instant > base + first:
+            raise BenchError(f"period {period}: the plates are grounded after the first read")
+        held = (time > time[index + 1]) & (time <= base + HELD_AT)
+        if np.any(share[held] < level):
+            raise BenchError(f"period {period}: share falls before the read")
+        instants.append(instant)
+    return np.array(instants)
+
+
+def open_gate_v(time, share, gate, top, level, reads):
+    # the largest top-gate voltage over the tap node where the plates are grounded
+    instants = grounding_instants(time, share, level, reads)
+    drive = np.interp(instants, time, gate) - np.interp(instants, time, top)
+    worst = int(np.argmax(drive))
+    return float(drive[worst]), reads[worst][0]
+
+
+def check_fit_gates(waves):
+    reads = fit_reads()
+    worst = -np.inf
+    failures = []
+    for size in range(SIZES):
+        level = 0.5 * float(np.mean(waves[size].trace("vdd")))
+        for side in model_fit.SIDES:
+            try:
+                wave = waves[size]
+                drive, period = open_gate_v(wave.time, wave.trace(f"s{size}"),
+                                            wave.trace(gate_node(size, side)),
+                                            wave.trace(f"t{size}{side}"), level, reads)
+            except BenchError as error:
+                raise BenchError(f"tap size {size} {side}: {error}") from None
+            worst = max(worst, drive)
+            if drive > OPEN_GATE_V:
+                failures.append(f"size {size} {side} {drive:.3f} V in period {period}")
+    if failures:
+        raise BenchError("top gate above the tap node plus "
+                         f"{OPEN_GATE_V} V where the plates are grounded: " + ", ".join(failures))
+    return worst
+
+
+def core_open_gate_v(text):
+    values = re.findall(r"^\s*open_gate_v\s*=\s*(\S+)\s*$", text, re.M)
+    if len(values) != 1:
+        raise BenchError(f"core run printed {len(values)} open_gate_v lines, not one")
+    try:
+        value = float(values[0])
+    except ValueError:
+        raise BenchError(f"core run: garbled open_gate_v {values[0]!r}") from None
+    if not np.isfinite(value):
+        raise BenchError(f"core run: open_gate_v is {value}")
+    if value > OPEN_GATE_V:
+        raise BenchError(f"core run: top gate {value:.3f} V above the tap node where the plates "
+                         f"are grounded, more than {OPEN_GATE_V} V")
+    return value
 
 
 def fit_size(wave, size, probe_amps):
@@ -305,13 +437,12 @@ def fit_size(wave, size, probe_amps):
     return result
 
 
-def fit(folder):
-    wave = read_waves(folder / "taps.dat")
+def fit(waves):
     widths = tap_widths()
     sizes = {}
     for size in range(SIZES):
         probe = PROBE_PER_UM * (4.0 if size == CORE_SIZE else widths[size])
-        sizes[size] = fit_size(wave, size, probe)
+        sizes[size] = fit_size(waves[size], size, probe)
     taps = {}
     for index in range(model_fit.TAP_COUNT):
         size = min(index, model_fit.TAP_COUNT - 1 - index)
@@ -334,13 +465,19 @@ def main():
     write_fit_deck(folder, header, netlist)
     write_core_deck(folder, header, netlist)
     core_text = run_spice(folder)
+    core_gate = core_open_gate_v(core_text)
     core_samples = measure.read_indexed(core_text, "sample", CORE_COUNT)
     sfdr_core = measure.sfdr_db(core_samples, CORE_BIN)
 
-    scalars, taps, sizes = fit(folder)
+    waves = [Waves(folder / f"fit_{size}.dat") for size in range(SIZES)]
+    fit_gate = check_fit_gates(waves)
+    print(f"# top gate over the tap node where the plates are grounded: fit taps {fit_gate:.3f} V "
+          f"at most, core {core_gate:.3f} V")
+    scalars, taps, sizes = fit(waves)
     params = folder / "model_params.txt"
     model_fit.write_params(params, scalars, taps)
-    (folder / "taps.dat").unlink()
+    for size in range(SIZES):
+        (folder / f"fit_{size}.dat").unlink()
     for size, sides in sizes.items():
         row = sides["p"]
         print(f"# size {size}: c {row['c'] * 1e15:.2f} fF, gon {row['g0'] * 1e3:.3f} mS, "

@@ -1,8 +1,23 @@
 #!/usr/bin/env python3
 import argparse
+import math
+import re
 import sys
 
 import measure
+
+
+def open_gate_v(text):
+    values = re.findall(r"^\s*open_gate_v\s*=\s*(\S+)\s*$", text, re.M)
+    if len(values) != 1:
+        raise ValueError(f"{len(values)} open_gate_v lines, not one")
+    try:
+        value = float(values[0])
+    except ValueError:
+        raise ValueError(f"garbled open_gate_v {values[0]!r}") from None
+    if not math.isfinite(value):
+        raise ValueError(f"open_gate_v is {value}")
+    return value
 
 
 def main():
@@ -10,10 +25,21 @@ def main():
     parser.add_argument("--bin", type=int, required=True, help="fundamental bin")
     parser.add_argument("--count", type=int, required=True, help="samples in the record")
     parser.add_argument("--file", default="run.log", help="file in SIGNOFF_DIR (default run.log)")
+    parser.add_argument("--open-limit", type=float,
+                        help="fail if a top gate stood more than this (V) above its tap node "
+                             "when the bottom plates were grounded")
     args = parser.parse_args()
 
-    samples = measure.read_indexed(measure.run_text(args.file), "sample", args.count)
+    text = measure.run_text(args.file)
+    samples = measure.read_indexed(text, "sample", args.count)
     sfdr = measure.sfdr_db(samples, args.bin)
+
+    # a sample read while the top switch conducts is not the shared charge
+    if args.open_limit is not None:
+        gate = open_gate_v(text)
+        if gate > args.open_limit:
+            raise ValueError(f"top gate {gate:.3f} V above its tap node when the plates were "
+                             f"grounded, limit {args.open_limit} V")
 
     print(f"sfdr_db = {sfdr:.3f}")
 

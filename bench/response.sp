@@ -9,28 +9,35 @@ channel response: one input step per frame on each tap in turn, tap weights and 
 .include $ROOT/circuit/wells.sp
 .include $ROOT/bench/fixture.sp
 
+* the fixture's KLU had not finished the first 300 ns of this deck at tt after 20 minutes,
+* where Sparse took 2 minutes on the same circuit, so this bench keeps the default solver
+.option sparse
+
 * ph0 of frame 0 rises 125 ns after the start: reset released at 60 ns, two synchronizer
 * edges, then the ring loads on the falling edge at 112.5 ns
 .param vcm=0.9 hstep=0.3 tstart=125n frame=400n
 
-* a pulse per frame, timed around the tracking phase of tap k in frame k; the stack of
-* one-shot sources keeps every edge at 1 ns
+* tap k is stepped in frame k. Each step rises midway between the previous tap's phase and
+* its own and falls midway between its own and the next, so both edges come 3 ns or more after
+* the last top switch has opened (3.9 ns at tt, 3.1 ns at ss_cold). The stack of one-shot
+* sources keeps every edge at 1 ns
+.param lead=6.75n width=24n
 vcm cm vss {vcm}
-vs0 step s1 pulse(0 {hstep} {tstart+0*(frame+25n)-10n} 1n 1n 28n 1)
-vs1 s1 s2 pulse(0 {hstep} {tstart+1*(frame+25n)-10n} 1n 1n 28n 1)
-vs2 s2 s3 pulse(0 {hstep} {tstart+2*(frame+25n)-10n} 1n 1n 28n 1)
-vs3 s3 s4 pulse(0 {hstep} {tstart+3*(frame+25n)-10n} 1n 1n 28n 1)
-vs4 s4 s5 pulse(0 {hstep} {tstart+4*(frame+25n)-10n} 1n 1n 28n 1)
-vs5 s5 s6 pulse(0 {hstep} {tstart+5*(frame+25n)-10n} 1n 1n 28n 1)
-vs6 s6 s7 pulse(0 {hstep} {tstart+6*(frame+25n)-10n} 1n 1n 28n 1)
-vs7 s7 s8 pulse(0 {hstep} {tstart+7*(frame+25n)-10n} 1n 1n 28n 1)
-vs8 s8 s9 pulse(0 {hstep} {tstart+8*(frame+25n)-10n} 1n 1n 28n 1)
-vs9 s9 s10 pulse(0 {hstep} {tstart+9*(frame+25n)-10n} 1n 1n 28n 1)
-vs10 s10 s11 pulse(0 {hstep} {tstart+10*(frame+25n)-10n} 1n 1n 28n 1)
-vs11 s11 s12 pulse(0 {hstep} {tstart+11*(frame+25n)-10n} 1n 1n 28n 1)
-vs12 s12 s13 pulse(0 {hstep} {tstart+12*(frame+25n)-10n} 1n 1n 28n 1)
-vs13 s13 s14 pulse(0 {hstep} {tstart+13*(frame+25n)-10n} 1n 1n 28n 1)
-vs14 s14 vss pulse(0 {hstep} {tstart+14*(frame+25n)-10n} 1n 1n 28n 1)
+vs0 step s1 pulse(0 {hstep} {tstart+0*(frame+25n)-lead} 1n 1n {width} 1)
+vs1 s1 s2 pulse(0 {hstep} {tstart+1*(frame+25n)-lead} 1n 1n {width} 1)
+vs2 s2 s3 pulse(0 {hstep} {tstart+2*(frame+25n)-lead} 1n 1n {width} 1)
+vs3 s3 s4 pulse(0 {hstep} {tstart+3*(frame+25n)-lead} 1n 1n {width} 1)
+vs4 s4 s5 pulse(0 {hstep} {tstart+4*(frame+25n)-lead} 1n 1n {width} 1)
+vs5 s5 s6 pulse(0 {hstep} {tstart+5*(frame+25n)-lead} 1n 1n {width} 1)
+vs6 s6 s7 pulse(0 {hstep} {tstart+6*(frame+25n)-lead} 1n 1n {width} 1)
+vs7 s7 s8 pulse(0 {hstep} {tstart+7*(frame+25n)-lead} 1n 1n {width} 1)
+vs8 s8 s9 pulse(0 {hstep} {tstart+8*(frame+25n)-lead} 1n 1n {width} 1)
+vs9 s9 s10 pulse(0 {hstep} {tstart+9*(frame+25n)-lead} 1n 1n {width} 1)
+vs10 s10 s11 pulse(0 {hstep} {tstart+10*(frame+25n)-lead} 1n 1n {width} 1)
+vs11 s11 s12 pulse(0 {hstep} {tstart+11*(frame+25n)-lead} 1n 1n {width} 1)
+vs12 s12 s13 pulse(0 {hstep} {tstart+12*(frame+25n)-lead} 1n 1n {width} 1)
+vs13 s13 s14 pulse(0 {hstep} {tstart+13*(frame+25n)-lead} 1n 1n {width} 1)
+vs14 s14 vss pulse(0 {hstep} {tstart+14*(frame+25n)-lead} 1n 1n {width} 1)
 
 * differential source, 1 kOhm per side
 esp sp cm step vss 1
@@ -40,11 +47,16 @@ rsn sn inn 1k
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(ph0) v(ph15) v(vdd) v(inp)
-save v(xdut.xtap0.gatep) v(xdut.xtap1.gatep) v(xdut.xtap2.gatep) v(xdut.xtap3.gatep)
-save v(xdut.xtap4.gatep) v(xdut.xtap5.gatep) v(xdut.xtap6.gatep) v(xdut.xtap7.xsamp.gatep)
-save v(xdut.xtap8.gatep) v(xdut.xtap9.gatep) v(xdut.xtap10.gatep) v(xdut.xtap11.gatep)
-save v(xdut.xtap12.gatep) v(xdut.xtap13.gatep) v(xdut.xtap14.gatep)
+save v(outp) v(outn) v(ph0) v(ph15) v(vdd) v(inp) v(inn) v(step)
+save v(xdut.g0p) v(xdut.g1p) v(xdut.g2p) v(xdut.g3p) v(xdut.g4p) v(xdut.g5p) v(xdut.g6p)
+save v(xdut.xtap7.gatep) v(xdut.g8p) v(xdut.g9p) v(xdut.g10p) v(xdut.g11p) v(xdut.g12p)
+save v(xdut.g13p) v(xdut.g14p)
+save v(xdut.g0n) v(xdut.g1n) v(xdut.g2n) v(xdut.g3n) v(xdut.g4n) v(xdut.g5n) v(xdut.g6n)
+save v(xdut.xtap7.gaten) v(xdut.g8n) v(xdut.g9n) v(xdut.g10n) v(xdut.g11n) v(xdut.g12n)
+save v(xdut.g13n) v(xdut.g14n)
+save v(xdut.xtap0.bg) v(xdut.xtap1.bg) v(xdut.xtap2.bg) v(xdut.xtap3.bg) v(xdut.xtap4.bg)
+save v(xdut.xtap5.bg) v(xdut.xtap6.bg) v(xdut.xtap7.xsamp.bg) v(xdut.xtap8.bg) v(xdut.xtap9.bg)
+save v(xdut.xtap10.bg) v(xdut.xtap11.bg) v(xdut.xtap12.bg) v(xdut.xtap13.bg) v(xdut.xtap14.bg)
 tran 50p 6.6u 0 1n
 let vout = v(outp) - v(outn)
 let half = mean(v(vdd))/2
@@ -65,55 +77,55 @@ if late < 2e-9
     let index = index + 1
   end
 
-* sampling instants in the last frame, where every tap holds the common mode; the switch
-* opens as its gate falls through vcm plus about one threshold
+* each top gate's highest excursion over its own side's input within 1 ns of a step edge
+  let middle = vecmax(v(step))/2
+  let edges = 0 * time
+  let index = 1
+  while index < 16
+    meas tran rising when v(step)=$&middle rise=$&index
+    meas tran falling when v(step)=$&middle fall=$&index
+    let edges = edges + (abs(time - rising) le 1n) + (abs(time - falling) le 1n)
+    let index = index + 1
+  end
+  let tap = 0
+  foreach gate g0p g1p g2p g3p g4p g5p g6p xtap7.gatep g8p g9p g10p g11p g12p g13p g14p
+    let above = edges * (v(xdut.$gate) - v(inp)) - (1 - edges) * 100
+    meas tran worst max above
+    echo "stepgate $&tap p $&worst"
+    let tap = tap + 1
+  end
+  let tap = 0
+  foreach gate g0n g1n g2n g3n g4n g5n g6n xtap7.gaten g8n g9n g10n g11n g12n g13n g14n
+    let above = edges * (v(xdut.$gate) - v(inn)) - (1 - edges) * 100
+    meas tran worst max above
+    echo "stepgate $&tap n $&worst"
+    let tap = tap + 1
+  end
+
+* openings in the last frame, where every tap holds the common mode: the bottom plate where
+* its gate falls through 0.5 V, the top switch where its gate falls through the input plus
+* 0.5 V, each searched from the middle of the tap's phase
   let last = 125e-9 + 15*400e-9
-  let level = 0.9 + 0.45
-  meas tran opened when v(xdut.xtap0.gatep)=$&level fall=1 from=$&last
-  let instant = opened - last
-  echo "tap 0 $&instant"
-  meas tran opened when v(xdut.xtap1.gatep)=$&level fall=1 from=$&last
-  let instant = opened - last
-  echo "tap 1 $&instant"
-  meas tran opened when v(xdut.xtap2.gatep)=$&level fall=1 from=$&last
-  let instant = opened - last
-  echo "tap 2 $&instant"
-  meas tran opened when v(xdut.xtap3.gatep)=$&level fall=1 from=$&last
-  let instant = opened - last
-  echo "tap 3 $&instant"
-  meas tran opened when v(xdut.xtap4.gatep)=$&level fall=1 from=$&last
-  let instant = opened - last
-  echo "tap 4 $&instant"
-  meas tran opened when v(xdut.xtap5.gatep)=$&level fall=1 from=$&last
-  let instant = opened - last
-  echo "tap 5 $&instant"
-  meas tran opened when v(xdut.xtap6.gatep)=$&level fall=1 from=$&last
-  let instant = opened - last
-  echo "tap 6 $&instant"
-  meas tran opened when v(xdut.xtap7.xsamp.gatep)=$&level fall=1 from=$&last
-  let instant = opened - last
-  echo "tap 7 $&instant"
-  meas tran opened when v(xdut.xtap8.gatep)=$&level fall=1 from=$&last
-  let instant = opened - last
-  echo "tap 8 $&instant"
-  meas tran opened when v(xdut.xtap9.gatep)=$&level fall=1 from=$&last
-  let instant = opened - last
-  echo "tap 9 $&instant"
-  meas tran opened when v(xdut.xtap10.gatep)=$&level fall=1 from=$&last
-  let instant = opened - last
-  echo "tap 10 $&instant"
-  meas tran opened when v(xdut.xtap11.gatep)=$&level fall=1 from=$&last
-  let instant = opened - last
-  echo "tap 11 $&instant"
-  meas tran opened when v(xdut.xtap12.gatep)=$&level fall=1 from=$&last
-  let instant = opened - last
-  echo "tap 12 $&instant"
-  meas tran opened when v(xdut.xtap13.gatep)=$&level fall=1 from=$&last
-  let instant = opened - last
-  echo "tap 13 $&instant"
-  meas tran opened when v(xdut.xtap14.gatep)=$&level fall=1 from=$&last
-  let instant = opened - last
-  echo "tap 14 $&instant"
+  let opened = 0
+  let tap = 0
+  foreach gate xtap0.bg xtap1.bg xtap2.bg xtap3.bg xtap4.bg xtap5.bg xtap6.bg xtap7.xsamp.bg xtap8.bg xtap9.bg xtap10.bg xtap11.bg xtap12.bg xtap13.bg xtap14.bg
+    let from = last + tap*25e-9 + 6e-9
+    unlet opened
+    meas tran opened when v(xdut.$gate)=0.5 fall=1 from=$&from
+    let instant = opened - last
+    echo "bottom $&tap $&instant"
+    let tap = tap + 1
+  end
+  let tap = 0
+  foreach gate g0p g1p g2p g3p g4p g5p g6p xtap7.gatep g8p g9p g10p g11p g12p g13p g14p
+    let from = last + tap*25e-9 + 6e-9
+    let above = v(xdut.$gate) - v(inp)
+    unlet opened
+    meas tran opened when above=0.5 fall=1 from=$&from
+    let instant = opened - last
+    echo "top $&tap $&instant"
+    let tap = tap + 1
+  end
 else
   echo "response: first phase at $&firstphase s, not 125 ns"
 end

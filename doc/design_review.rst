@@ -3,9 +3,10 @@ Design review
 
 The plan of the channel was reviewed before design work by reading and hand calculation,
 without circuit simulation. A second reading of the plan and the specification added
-R10 to R12. A review of the first build, with its waveforms, added R13 to R17, and a review of
-the changed bootstrap rules added R18 to R22. Each row gives the failing case, its severity, the fix and the test or run
-that covers it. Figures quoted in the last column come from the runs named in the
+R10 to R12. A review of the first build, with its waveforms, added R13 to R17, a review of
+the changed bootstrap rules added R18 to R22, and a review of the drawn core and the corners
+added R23 to R35, which led to bottom-plate sampling. Each row gives the failing case, its
+severity, the fix and the test or run that covers it. Figures quoted in the last column come from the runs named in the
 results table of the README.
 
 .. list-table::
@@ -200,3 +201,99 @@ results table of the README.
        phib.
      - ``core`` bench: 63.3 dB worst over corners and mismatch on the schematic, 68.0 dB on
        the extracted core (run K)
+   * - R23
+     - With the extracted core as tap 7, attenuation read 35.3 to 36.2 dB at tt and 19.1 to
+       20.8 dB at ss_cold against 38. The drawn core's gate fell 1.1 to 2.7 ns later than
+       the schematic taps', and the sampling instant was that slow top-plate turn-off.
+     - serious
+     - Bottom-plate sampling. Each tap capacitor's bottom plate reaches vss through its own
+       NMOS, which opens at the fall of the phase, and the top switch opens later from a
+       delayed copy of the phase. The schematic taps carry the drawn core's extracted
+       wiring on their boosted nets through sampler ports.
+     - ``response`` bench: attenuation, instant_spread, instant_spread_max and open_delay
+       rows (run M); ``boost`` bench: sampling_order row. The channel still simulates the
+       core schematic (``signoff/pending``, core_in_channel)
+   * - R24
+     - At ff, 1.98 V and -40 C the core read 52.4 to 62.1 dB (extracted, three mismatch
+       samples) and 60.3 dB on the schematic, from the gate charge returned into the input
+       before the switch opened.
+     - serious
+     - The bottom plates freeze the sample first, so the returned charge reaches the
+       shared charge only in the ratio beta.
+     - ``make crossings``: schematic core 90.7 to 98.3 dB at ff_cold with three mismatch
+       samples at reltol 1e-5 (run M). The drawn core, still with 280 fF of Cb, reads 60.3
+       to 72.8 dB there, so the case stays in ``signoff/pending``
+   * - R25
+     - The kick capacitor drags the local inverter's output outside the rails (2.263 V at
+       ff_hot).
+     - serious
+     - Not in this revision: the kick path is changed in the next step.
+     - ``stress`` bench at every corner, row open (``signoff/pending``)
+   * - R26
+     - phi and phib undershoot by about 0.11 V at ff_hot, and the generator's cells read up
+       to 2.227 V across pins.
+     - serious for the stress row
+     - Not in this revision: slow edges, loaded first stages and the filtered local rail
+       come with the kick path.
+     - ``stress`` bench; ``signoff/pending`` (generator_stress)
+   * - R27
+     - The drawn core's boost was 0.73 to 0.79 of vdd, from its boosted-net wiring.
+     - serious
+     - The schematic taps carry that wiring, scaled with their bootstrap, and their Cb is
+       560 fF per 4 um of switch (280 fF left tap 0 at 0.764 at 1.275 V). The drawn core
+       keeps 280 fF until it is redrawn against its own wiring.
+     - ``boost`` bench: tap 0 boost 0.827 to 0.888 over inputs and corners (run M)
+   * - R28
+     - Distortion figures at the default tolerance measured the solver as much as the
+       circuit.
+     - serious
+     - The core bench runs at reltol 1e-5 and the model bench at 1e-6, where the core's own
+       solver floor lies near -104 dBc and -124 dBc. The channel bench was checked at two
+       tolerances.
+     - core bench at tt: 77.7, 81.8, 101.2 and 115.9 dB at reltol 1e-3 to 1e-6; channel
+       bench figures in the design notes (Solver tolerance of the channel bench)
+   * - R29
+     - CI took 30.7 to 55.4 minutes, over half of it in the nine response runs.
+     - minor
+     - The whole-channel decks use the KLU solver and let the generator's XSPICE devices
+       keep trtol at 7, which halves their time points.
+     - README's CI time (run M)
+   * - R30
+     - imd3 is judged on a model with an ideal sharing path.
+     - serious
+     - Not in this revision: the model's sharing path comes next.
+     - ``model`` bench
+   * - R31
+     - Tap-node loads scaled with the bootstrap put 49% on tap 0.
+     - serious
+     - Tap-node wiring and the MIM fringe scale with Ci/C7, boosted-net wiring with the
+       bootstrap, and every MIM is trimmed by one rule, all in the tap table.
+     - tap table test; ``response`` bench (run M)
+   * - R32
+     - The response steps began while a top switch still conducted, which read as a weight
+       error.
+     - serious
+     - Steps rise and fall where every top switch is open, and the bench fails if a top gate
+       stands above its input plus 0.5 V at a step edge. Each tap's tT - tB is printed.
+     - ``response`` bench (run M)
+   * - R33
+     - The shared charge is the top node's, so the top node's own capacitance and the top
+       switch's charge count in full.
+     - serious
+     - Ctp is listed per tap (design notes, Top node and bottom plate capacitance), beta
+       weights each tap's top-switch opening in its effective instant, and the top switch
+       opens within 1.5 ns of the bottom plate.
+     - ``response`` bench: instant_spread, instant_spread_max, open_delay (run M)
+   * - R34
+     - The bottom-plate switches dip below vss when a tap node is pulled down.
+     - serious
+     - The bottom-plate switches and nodes are in the stress bench's set and its discharged
+       start. The kick path follows in the next step.
+     - ``stress`` bench (run M)
+   * - R35
+     - The core bench and the model's fit decks read the top-plate sample.
+     - serious
+     - Both ground the bottom plates 4 ns after the phase falls, read the tap node 6 ns
+       later, and fail if a top gate stands more than 0.3 V above its tap node when the
+       plates are grounded.
+     - ``core`` bench (open_gate_v about -0.46 V at every corner), ``model`` bench (run M)

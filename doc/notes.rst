@@ -316,6 +316,16 @@ to 62.1 dB over the three mismatch samples, and the schematic core with its trim
 60.3 dB (signoff sim of the core configuration with the temperature set to -40 C, and of the
 crossing configuration, run J).
 
+With bottom-plate sampling and the core bench at reltol 1e-5, the schematic core reads 90.7 to
+98.3 dB at ff_cold over three mismatch samples, and the drawn core with its bottom-plate
+switches and 280 fF of Cb reads 72.8, 70.8 and 60.3 dB there (a run of the core configuration
+with the ff_cold corner added, run M). Without mismatch, at reltol 1e-4, the schematic core
+reads 90.9 dB at ss_hot, 71.3 dB at ff_cold, 84.4 dB at ff_hot and 1.62 V, 88.6 dB at
+ss_cold with the passives low and 89.6 dB at ff_hot with them high, and the sampling order
+margin is at least 418 ps at every crossing, with the boost between 0.83 and 0.90 (``make
+crossings``, run M). The drawn core's case stays in ``signoff/pending`` until it is redrawn
+against its own wiring; the schematic case is a row of the crossing configuration.
+
 Output common mode
 ------------------
 
@@ -547,3 +557,159 @@ String parameters in Icarus
 
 Icarus 13 cannot bind a ``parameter string`` from a parent's parameter ("Unable to bind
 variable"), so the model's parameter-file name is an untyped parameter.
+
+Sampling instant on the top plate
+---------------------------------
+
+With top-plate sampling each tap's instant was the bootstrap's slow turn-off, whose rate
+followed the wiring on the boosted nets: with the extracted core as tap 7 its gate fell 1.1 to
+2.7 ns after the schematic taps' and attenuation fell to 19.1 dB at ss_cold (run J). Every tap
+now freezes its sample at its bottom plates. Each bottom plate reaches vss through its own
+NMOS, driven by a NOR of the phase and ``share`` and an inverter, so it opens at the fall of
+the phase. The driver's input is now a NOR of the phase and a copy delayed by two loaded
+inverters, so the bootstraps start to turn off only after the bottom plates have opened. The
+share block releases ``share`` through a poly resistor and MOS capacitor about 3.5 ns after
+phase 15 falls, when the output switches have been off for 2.6 ns at tt (channel bench
+waveform, output gate below the output plus 0.5 V 0.87 ns after the fall).
+
+Bottom-plate switch size
+------------------------
+
+The bottom-plate switch must have at most a third of the sampling switch's on-resistance at
+ss_cold. With the boost at 0.83 of vdd and 1.275 V in, the 4 um sampling switch reads 254 Ohm
+at ss_cold (233 Ohm at tt, 221 Ohm at ff_hot), from an operating point at 10 mV across it. A
+bottom-plate switch of 8 um with its gate at vdd reads 93.5 Ohm (0.37 of it), and one of 10 um
+reads 74.6 Ohm (0.29). The switch is 2.5 times the sampling switch in every tap.
+
+Top node and bottom plate capacitance
+-------------------------------------
+
+A charge step into the isolated nodes of a sampler at tt, with every switch off and a 0.9 V
+input, reads the device capacitance of the top node (sampling-switch and dummy drains and an
+off output switch) as 8.25 fF at 4 um, 4.16 fF at 2 um and 0.93 fF at 0.42 um, about 2.05 fF
+per um of switch width. The bottom-plate switch's drain adds 15.6 fF at 10 um, because it sits
+at zero bias. With the drawn core's wiring scaled by Ci/C7 (9.0 fF on the top node and 8.5 fF
+on the bottom plate at C7, besides the 10.5 fF of fringe that lies across the MIM), the top
+node's own capacitance Ctp and the bottom plate's Cbp are:
+
+====== ========= ======== ========= =====
+tap    Ci (fF)   Ctp (fF) Cbp (fF)  beta
+====== ========= ======== ========= =====
+0, 14  19.2      1.6      2.3       0.175
+1, 13  44.8      3.2      4.5       0.151
+2, 12  80.8      5.7      8.0       0.150
+3, 11  124.0     8.8      12.3      0.150
+4, 10  168.0     11.9     16.6      0.150
+5, 9   207.2     14.7     20.5      0.150
+6, 8   233.6     16.5     23.1      0.150
+7      243.2     27.8     15.6      0.157
+====== ========= ======== ========= =====
+
+beta is (Ctp + Ci Cbp/(Ci + Cbp))/(Ci + Ctp), the part of the shared charge that is taken
+when the top switch opens. Tap 7 is the core schematic, which holds no wiring of its own, so
+the channel puts the whole 19.5 fF of the drawn top plate on its tap node, and its bottom
+plate carries the switch junction alone.
+
+Boost of the wired taps
+-----------------------
+
+With the drawn core's boosted-net wiring on every schematic tap (gate 11.4 fF, Cb top plate
+11.5 fF, rise-shaping node 5.6 fF and pass control 10.4 fF per unit of bootstrap scale), tap 0
+with 280 fF of Cb per unit read a boost of 0.764 at 1.275 V and 0.815 at 0.525 V at tt, and a
+lag of 117 mV behind the falling input. At 420 fF per unit it read 0.788 at 1.275 V at
+ff_hot, and at 560 fF 0.827 to 0.888 over inputs and corners, so the taps now carry 560 fF per
+4 um of switch (boost bench, signoff sim). The larger Cb had hurt the cold corner only through
+the top-plate turn-off, which no longer sets the instant. The core schematic carries no wiring
+and keeps the drawn 280 fF, which gives it a boost of 0.85 to 0.92.
+
+The lag of tap 0 behind a 0.6 V/ns fall stays at 80 to 115 mV, from the estimated well and
+bottom-plate capacitance on its body, which the small LVT input device charges late. Its
+gate-source voltage then peaks near 1.80 V at ff_hot, inside the 1.93 V budget.
+
+Stronger gate return
+--------------------
+
+With the instant on the bottom plates, the weak return of the gate into the bottom plate
+(0.5 um, 0.3 um long, per unit of scale) was tried at 1 um and minimum length. The sampling
+order margin fell from 556 to 410 ps at tt and from 460 to 328 ps at ff_hot, the core's SFDR
+at ss_cold fell from 86.4 to 75.1 dB, and tap 0's top switch opened only 0.1 ns sooner at
+ss_cold, so the return stays weak. The kick capacitor was not changed.
+
+Solver tolerance of the core and model benches
+----------------------------------------------
+
+The core bench at tt, schematic, without mismatch, reads 77.7 dB at reltol 1e-3, 81.8 dB at
+1e-4, 101.2 dB at 1e-5 and 115.9 dB at 1e-6, so the held samples carry solver harmonics near
+-78, -82, -101 and below -116 dBc. The core bench runs at 1e-5, where a figure below about
+81 dB is the circuit's own and one above it is a lower bound. The model bench fits and runs
+the core at 1e-6, because at 1e-5 its single-tap SFDR and the core's differed by 8.6 dB at
+tt, both set by the solver.
+
+Whole-channel run time
+----------------------
+
+On this machine a whole-channel deck took about 250 to 330 s per microsecond of transient with
+five other simulations beside it, three times the rate that the earlier runs read, and the
+channel bench ran out of its 40 minutes. With KLU in place of the default solver, 0.4 us of
+the channel before the bottom-plate change took the same 1754 accepted steps in 50 s of
+transient analysis instead of 115 s. The
+generator's XSPICE devices make ngspice lower trtol to 1, and ``set xtrtol=7`` keeps the
+analog default, which cut the steps of 0.6 us from 3076 accepted and 802 rejected to 1822 and
+192. The whole-channel decks use both, and their limit is 90 minutes.
+
+Effective sampling instants
+---------------------------
+
+The response bench reads each tap's bottom-plate opening tB (its gate through 0.5 V) and top
+opening tT (the gate through the input plus 0.5 V) in the last frame and weights them into
+the effective instant tB + beta (tT - tB). Without mismatch (signoff sim, run M):
+
+==============================  =========  =========  =========
+figure                          tt         ss_cold    limit
+==============================  =========  =========  =========
+attenuation (dB)                42.59      41.57      38
+bandwidth error (%)             +0.065     -0.273     5
+instant spread, rms (ps)        23.6       43.9       30
+instant spread, largest (ps)    62.4       131.5      100
+longest tT - tB (ns)            1.21       1.83       1.5
+==============================  =========  =========  =========
+
+At tt the schematic taps open their top switches 0.92 to 1.21 ns after their bottom plates and
+the core schematic in 0.67 ns; at ss_cold the taps take 1.65 to 1.83 ns and the core 0.91 ns.
+Tap 7 therefore samples 62 ps (tt) and 131 ps (ss_cold) early against the mean, and taps 0 and
+14, whose 0.42 um width floor raises beta to 0.181, sample late. The schematic taps carry the
+drawn core's boosted-net wiring and 560 fF of Cb per unit, the core schematic neither, and the
+turn-off that follows them is slower; which of the two sets it has not been isolated. The
+three rows stay open after this first attempt. A stronger gate return did not shorten tap 0's
+opening (Stronger gate return).
+
+Channel bench tolerance
+-----------------------
+
+At tt the channel bench read 80.4 dB of SFDR at the default tolerance with trtol at the 1
+that the generator's XSPICE devices force (46 minutes beside four other runs). With
+``set xtrtol=7`` it read 62.1 dB, its output common mode moved from 0.746 to 0.761 V and the
+output step at the end of phase 15 from 0.69 to 2.79 mV, so that setting is not used for the
+channel bench. The check at reltol 1e-4 ran past 60 minutes twice on this machine and gave no
+figure; the channel bench stays at the default tolerance, which the next tighter one has not
+yet confirmed.
+
+Per-tap breakdown with bottom-plate sampling
+--------------------------------------------
+
+``make tap-breakdown`` at tt reads each tap in phase 15, 300 ps after its bottom-plate gate
+passes 90% of vdd and before the output switches conduct. The worst HD2 was -101.0 dBc (tap 1)
+and the worst HD3 -69.9 dBc (tap 11), with HD3 between -70 and -101 dBc over the taps
+(77 minutes). The deck runs at the default tolerance, whose solver error lies near -74 dBc, so
+its HD3 column does not rank the taps. The model's fit, at reltol 1e-6, gives the schematic
+taps a cubic held-value term of -6e-4 to -2.3e-3 against +5.8e-5 on the core; with the
+boosted-net wiring estimate taken off a 4 um tap the term fell from -2.8e-3 to -1.0e-3. The
+breakdown was not run at ss_cold and ff_hot, for lack of time on this machine.
+
+Noise states with floating bottom plates
+----------------------------------------
+
+In the tracking state the output of a ``.noise`` run on the top node alone carried a fast
+mode of both plates and read 2.3 times (tap 0) and 1.7 times (tap 7) too high. The bench now
+takes v(top) less the held fraction of v(bottom), which is the charge that phase 15 delivers.
+The noise reads 57.1, 47.2 and 66.8 uV at tt, ss_cold and ff_hot (run M).

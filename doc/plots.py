@@ -44,7 +44,7 @@ def save(fig, path):
 def response(run, out, label):
     text = log_of(run / "response" / "tt")
     frames = measure.read_indexed(text, "frame", measure.FRAME_COUNT)
-    times = measure.read_indexed(text, "tap", measure.TAP_COUNT)
+    times = measure.read_instants(text)[2]
     weights = measure.weights_from_frames(frames, STEP_V)
 
     freqs = np.linspace(1e4, 20e6, 2000)

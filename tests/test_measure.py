@@ -152,6 +152,156 @@ def test_weights_reject():
         measure.read_indexed("\n".join(lines + [lines[3]]), "frame", 16)
 
 
+# sampling instants
+
+TAP_JUNCTIONS = np.where(np.arange(15) == 7, 8.25, 2.05 * np.array(measure.TAP_WIDTHS_UM))
+
+
+def fraction(cap, top, bottom):
+    return (top + cap * bottom / (cap + bottom)) / (cap + top)
+
+
+def tap4_fraction():
+    ratio = 168.0 / 243.2
+    return fraction(168.0 - 9.0 * ratio, 9.0 * ratio + 2.05 * 2.76, 8.5 * ratio + 3.9 * 2.76)
+
+
+def test_tap_parasitics_known_answer():
+    plates, top, bottom = measure.tap_parasitics_ff()
+    assert plates[0] == pytest.approx(18.4895, abs=1e-4)
+    assert top[0] == pytest.approx(1.5715, abs=1e-4)
+    assert bottom[0] == pytest.approx(2.3091, abs=1e-4)
+    assert (plates[7], top[7], bottom[7]) == pytest.approx((223.7, 27.75, 15.6))
+    np.testing.assert_allclose(plates + top - TAP_JUNCTIONS, CAPS, rtol=1e-12)
+    for values in (plates, top, bottom):
+        np.testing.assert_allclose(values, values[::-1])
+    assert list(measure.TAP_WIDTHS_UM) == [width for width, _, _ in tap_table()[0]]
+
+
+def test_tap_parasitics_follow_the_tap_table():
+    raw = spice_params(ROOT / "circuit" / "taps.sp")
+    assert measure.TOP_WIRE_FF == float(raw["core_wire"])
+    assert measure.BOTTOM_WIRE_FF == float(raw["core_bottom"])
+    assert measure.CORE_TOP_WIRE_FF == pytest.approx(float(raw["core_fringe"]) + float(raw["core_wire"]))
+
+
+def test_late_fraction_known_answer():
+    assert measure.late_fraction(100.0, 0.0, 0.0) == 0.0
+    assert measure.late_fraction(100.0, 10.0, 25.0) == pytest.approx(30 / 110, rel=1e-12)
+    assert measure.late_fraction(200.0, 10.0, 25.0) == pytest.approx((10 + 5000 / 225) / 210, rel=1e-12)
+    assert measure.late_fraction(100.0, 10.0, 1e12) == pytest.approx(1.0, abs=1e-6)
+
+    fractions = measure.tap_late_fractions()
+    assert fractions[7] == pytest.approx(0.1684, abs=1e-4)
+    assert fractions[4] == pytest.approx(tap4_fraction(), rel=1e-12)
+    assert fractions[0] == pytest.approx(0.1807, abs=1e-4)
+    np.testing.assert_allclose(fractions, fractions[::-1])
+
+
+@pytest.mark.parametrize("cap, top, bottom", [(0.0, 10.0, 25.0), (100.0, -1.0, 25.0),
+                                              (100.0, 10.0, -1.0), (100.0, math.nan, 25.0)])
+def test_late_fraction_rejects(cap, top, bottom):
+    with pytest.raises(ValueError):
+        measure.late_fraction(cap, top, bottom)
+
+
+def test_effective_instants():
+    bottom = np.array([10e-9, 35e-9])
+    top = bottom + [1e-9, 0.4e-9]
+    np.testing.assert_allclose(measure.effective_instants(bottom, top, [0.2, 0.5]),
+                               [10.2e-9, 35.2e-9], rtol=1e-12)
+
+    with pytest.raises(ValueError, match="tap 1: top switch opens 100 ps before"):
+        measure.effective_instants(bottom, [11e-9, 34.9e-9], [0.2, 0.5])
+    with pytest.raises(ValueError):
+        measure.effective_instants(bottom, top[:1], [0.2, 0.5])
+    with pytest.raises(ValueError):
+        measure.effective_instants(bottom, [11e-9, math.nan], [0.2, 0.5])
+
+
+def test_read_instants():
+    bottom = TIMES + 13.2e-9
+    top = bottom + 0.5e-9
+    lines = ([f"bottom {k} {value:.12e}" for k, value in enumerate(bottom)]
+             + [f"top {k} {value:.12e}" for k, value in enumerate(top)])
+    read_bottom, read_top, instants = measure.read_instants("\n".join(lines))
+    np.testing.assert_allclose(read_top - read_bottom, 0.5e-9, rtol=1e-9)
+    assert instants[4] - bottom[4] == pytest.approx(tap4_fraction() * 0.5e-9, rel=1e-6)
+    with pytest.raises(ValueError, match="missing"):
+        measure.read_instants("\n".join(lines[:20] + lines[21:]))
+
+
+def test_instant_spread_known_answer():
+    offsets = np.zeros(15)
+    offsets[[4, 10]] = [30e-12, -30e-12]
+    spread = measure.instant_spread(TIMES + 14e-9 + offsets)
+    assert spread.rms_s == pytest.approx(30e-12 * math.sqrt(2 / 15), rel=1e-6)
+    assert spread.max_s == pytest.approx(30e-12, rel=1e-6)
+    assert spread.tap in (4, 10)
+    assert measure.instant_spread(TIMES + 3e-9).max_s == pytest.approx(0.0, abs=1e-18)
+
+
+def test_instant_spread_either_order():
+    # deviations from the mean of -1 ps: +41 ps and -54 ps
+    offsets = np.zeros(15)
+    offsets[[3, 11]] = [40e-12, -55e-12]
+    spread = measure.instant_spread(TIMES + offsets)
+    assert (spread.tap, spread.max_s) == (11, pytest.approx(54e-12, rel=1e-6))
+    offsets[[3, 11]] = [-55e-12, 40e-12]
+    spread = measure.instant_spread(TIMES + offsets)
+    assert (spread.tap, spread.max_s) == (3, pytest.approx(54e-12, rel=1e-6))
+
+
+def test_instant_spread_rejects():
+    with pytest.raises(ValueError):
+        measure.instant_spread(TIMES[:14])
+    with pytest.raises(ValueError):
+        measure.instant_spread(np.where(np.arange(15) == 6, np.nan, TIMES))
+
+
+def test_longest_open_delay_either_order():
+    bottom = TIMES + 13e-9
+    top = bottom + 0.6e-9
+    top[[2, 9]] += [0.5e-9, 0.3e-9]
+    assert measure.longest_open_delay(bottom, top) == (pytest.approx(1.1e-9), 2)
+    top[[2, 9]] = bottom[[2, 9]] + [0.9e-9, 1.1e-9]
+    assert measure.longest_open_delay(bottom, top) == (pytest.approx(1.1e-9), 9)
+    with pytest.raises(ValueError):
+        measure.longest_open_delay(bottom, top[:14])
+
+
+def step_gate_lines(raised=None):
+    raised = raised or {}
+    return [f"stepgate {tap} {side} {raised.get((tap, side), -0.9 if side == 'p' else -0.6)}"
+            for side in "pn" for tap in range(15)]
+
+
+def test_read_step_gates():
+    gates = measure.read_step_gates("\n".join(step_gate_lines({(3, "n"): 0.2})))
+    assert len(gates) == 30
+    assert gates[3, "n"] == 0.2
+    assert gates[3, "p"] == -0.9
+
+    lines = step_gate_lines()
+    for broken, message in [(lines[:17] + lines[18:], "missing"),
+                            (lines + [lines[5]], "twice"),
+                            (lines[:4] + ["stepgate 4 p"] + lines[5:], "garbled"),
+                            (lines[:4] + ["stepgate 4 x -0.9"] + lines[5:], "garbled"),
+                            (lines[:4] + ["stepgate 4 p nan"] + lines[5:], "garbled"),
+                            (lines[:4] + ["stepgate 15 p -0.9"] + lines[5:], "garbled"),
+                            (lines[:4] + ["stepgate 4 p -100"] + lines[5:], "no time point")]:
+        with pytest.raises(ValueError, match=message):
+            measure.read_step_gates("\n".join(broken))
+
+
+def test_raised_gates_either_order():
+    gates = {(2, "p"): 0.7, (12, "n"): 1.1, (5, "p"): 0.5, (6, "n"): -0.6}
+    assert measure.raised_gates(gates) == [(1.1, 12, "n"), (0.7, 2, "p")]
+    gates[2, "p"], gates[12, "n"] = 1.1, 0.7
+    assert measure.raised_gates(gates) == [(1.1, 2, "p"), (0.7, 12, "n")]
+    assert measure.raised_gates({(0, "p"): 0.49}) == []
+
+
 # terminal stress
 
 def stress_records(device, top, volts):
@@ -245,22 +395,67 @@ def test_post_scripts_fail_without_log(tmp_path):
     assert_fails(run("post_stress.py", "--vdd-from-env", folder=tmp_path, env={"SIGNOFF_VDD": "1.8"}))
 
 
-def response_log(frames, times):
+def response_log(frames, bottom, top, gates=None):
     return ([f"frame {k} {value:.12e}" for k, value in enumerate(frames)]
-            + [f"tap {k} {value:.12e}" for k, value in enumerate(times)])
+            + [f"bottom {k} {value:.12e}" for k, value in enumerate(bottom)]
+            + [f"top {k} {value:.12e}" for k, value in enumerate(top)]
+            + step_gate_lines(gates))
 
 
 def test_post_response(tmp_path):
-    write_log(tmp_path, response_log(frame_outputs(CAPS / 1000, -0.3), 2e-6 + TIMES))
+    bottom = TIMES + 13.2e-9
+    write_log(tmp_path, response_log(frame_outputs(CAPS / 1000, -0.3), bottom, bottom))
     result = run("post_response.py", "--step", -0.3, folder=tmp_path)
     values = figures(result)
     assert values["atten_db"] == pytest.approx(42.88, abs=0.05)
     assert values["bw_error_pct"] == pytest.approx(0.0, abs=0.01)
+    assert values["instant_rms_ps"] == pytest.approx(0.0, abs=0.01)
+    assert values["instant_max_ps"] == pytest.approx(0.0, abs=0.01)
+    assert values["open_delay_max_ns"] == pytest.approx(0.0, abs=1e-4)
     assert f"weight 7 {CAPS[7] / CAPS.sum():.6f}" in result.stdout
 
-    write_log(tmp_path, response_log(frame_outputs(CAPS, 0.3)[:15], TIMES))
-    assert_fails(run("post_response.py", "--step", 0.3, folder=tmp_path))
-    write_log(tmp_path, response_log(frame_outputs(CAPS, 0.3), TIMES))
+
+def test_post_response_uses_effective_instants(tmp_path):
+    # tap 4's top switch opens 1 ns after its bottom plate, which moves its instant by beta
+    bottom = TIMES + 13.2e-9
+    top = bottom.copy()
+    top[4] += 1e-9
+    write_log(tmp_path, response_log(frame_outputs(CAPS / 1000, 0.3), bottom, top))
+    values = figures(run("post_response.py", "--step", 0.3, folder=tmp_path))
+
+    shift = tap4_fraction() * 1e-9
+    effective = bottom.copy()
+    effective[4] += shift
+    assert values["open_delay_max_ns"] == pytest.approx(1.0, abs=1e-4)
+    assert values["instant_max_ps"] == pytest.approx(shift * 14 / 15 * 1e12, abs=0.01)
+    assert values["instant_rms_ps"] == pytest.approx(shift * math.sqrt(14) / 15 * 1e12, abs=0.01)
+    assert values["atten_db"] == pytest.approx(measure.attenuation_db(CAPS, effective), abs=1e-3)
+    assert abs(values["atten_db"] - measure.attenuation_db(CAPS, top)) > 1.0
+    assert abs(values["atten_db"] - measure.attenuation_db(CAPS, bottom)) > 0.1
+
+
+def test_post_response_fails(tmp_path):
+    frames = frame_outputs(CAPS, 0.3)
+    bottom = TIMES + 13.2e-9
+    top = bottom + 0.8e-9
+
+    write_log(tmp_path, response_log(frames, bottom, top, {(6, "n"): 0.62}))
+    result = run("post_response.py", "--step", 0.3, folder=tmp_path)
+    assert_fails(result)
+    assert "tap 6 n 0.620 V" in result.stderr
+
+    early = top.copy()
+    early[9] = bottom[9] - 0.2e-9
+    for lines in (response_log(frames, bottom, early),
+                  response_log(frames[:15], bottom, top),
+                  response_log(frames, bottom[:14], top),
+                  response_log(frames, bottom, top)[:-1],
+                  [line.replace("top 3 ", "top 3 x") for line in response_log(frames, bottom, top)]):
+        write_log(tmp_path, lines)
+        assert_fails(run("post_response.py", "--step", 0.3, folder=tmp_path))
+
+    write_log(tmp_path, response_log(frames, bottom, top))
+    assert figures(run("post_response.py", "--step", 0.3, folder=tmp_path))
     assert_fails(run("post_response.py", "--step", 0, folder=tmp_path))
 
 
@@ -527,28 +722,43 @@ def tap_table():
         text = raw[name]
         return value(text[1:-1]) if text.startswith("{") else float(text)
 
-    return [(value(f"tap{tap}_width"), value(f"tap{tap}_side")) for tap in range(measure.TAP_COUNT)]
+    rows = [(value(f"tap{tap}_width"), value(f"tap{tap}_cap"), value(f"tap{tap}_side"))
+            for tap in range(measure.TAP_COUNT)]
+    return rows, {name: value(name) for name in ("core_fringe", "core_wire")}
+
+
+def mim_ff(side):
+    # kit nominal mim: 2 fF/um2 and 0.15 um of edge growth
+    return 2.0 * (side + 0.15) ** 2
 
 
 def test_tap_table():
-    table = tap_table()
+    table, core = tap_table()
     assert table == table[::-1]
+    np.testing.assert_allclose([cap for _, cap, _ in table], measure.TAP_CAPS_FF)
 
-    # tap 7 is the core, whose mim is trimmed by its drawn top-plate wire; the channel
-    # carries that wire, and the two make up the row's capacitance
-    core = (ROOT / "circuit" / "core.sp").read_text()
-    width, side = table[7]
-    assert re.search(rf"(?m)^xsamp .* sampler w={width:g}$", core)
-    trimmed = {float(value) for value in re.findall(r"(?m)^xc7[pn] .* w=([\d.]+) l=\1$", core)}
-    assert len(trimmed) == 1
-    wires = re.findall(r"(?m)^cw7[pn] t7[pn] vss ([\d.]+)f$", (ROOT / "circuit" / "channel.sp").read_text())
-    assert len(wires) == 2 and wires[0] == wires[1]
-    drawn = 2.0 * (trimmed.pop() + 0.15) ** 2 + float(wires[0])
-    assert drawn == pytest.approx(2.0 * (side + 0.15) ** 2, rel=2e-3)
+    # every mim, its fringe and its wiring, scaled from the drawn core by Ci/C7, make up Ci
+    drawn = core["core_fringe"] + core["core_wire"]
+    for width, cap, side in table:
+        assert mim_ff(side) + drawn * cap / 243.2 == pytest.approx(cap, abs=0.3)
 
-    # kit nominal mim: 2 fF/um2 and 0.15 um of edge growth
-    caps = [2.0 * (side + 0.15) ** 2 for _, side in table]
-    np.testing.assert_allclose(caps, measure.TAP_CAPS_FF, rtol=2e-3)
+    # tap 7 is the core: its schematic holds the trimmed mim alone and the channel puts the
+    # drawn top plate on its tap node
+    text = (ROOT / "circuit" / "core.sp").read_text()
+    assert re.search(r"(?m)^\+ .* sampler w=4( |$)", text)
+    sides = {float(value) for value in re.findall(r"(?m)^xc7[pn] .* w=([\d.]+) l=\1$", text)}
+    assert sides == {table[7][2]}
+    wires = re.findall(r"(?m)^cw7[pn] t7[pn] vss \{\(core_fringe\+core_wire\)\*1f\}$",
+                       (ROOT / "circuit" / "channel.sp").read_text())
+    assert len(wires) == 2
+
+
+def test_tap_table_refuses_a_wrong_trim():
+    table, core = tap_table()
+    width, cap, side = table[3]
+    drawn = core["core_fringe"] + core["core_wire"]
+    assert mim_ff(side + 0.1) + drawn * cap / 243.2 != pytest.approx(cap, abs=0.3)
+    assert mim_ff(side) + 2 * drawn * cap / 243.2 != pytest.approx(cap, abs=0.3)
 
 
 @pytest.mark.parametrize("name", ["circuit/channel.sp", "circuit/share.sp", "bench/noise.sp"])

@@ -1,4 +1,6 @@
+import importlib.util
 import math
+import re
 import shutil
 import subprocess
 import sys
@@ -13,6 +15,11 @@ sys.path.insert(0, str(BENCH))
 
 import measure  # noqa: E402
 import model_fit  # noqa: E402
+import post_taps  # noqa: E402
+
+spec = importlib.util.spec_from_file_location("model_bench", BENCH / "model.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
 
 SOURCES = [str(ROOT / "model/channel_model.sv"), str(BENCH / "model_tb.sv")]
 AMPLITUDE = 0.3
@@ -249,3 +256,215 @@ def test_model_switch_open_over_part_of_the_range(tmp_path):
     assert model_fit.harmonic_dbc(record, 3, 3) > -40
     tracking = samples(simulate(tmp_path, "model_single_tb", params_with(tmp_path / "on.txt")), 128)
     assert model_fit.harmonic_dbc(tracking, 3, 3) < -120
+
+
+# reading a tap as the channel does
+
+PERIOD = bench.PERIOD
+SHARE_RISE = 16.5e-9
+
+
+def share_train(time, rise=SHARE_RISE, fall=24.4e-9, edge=0.1e-9, high=1.8):
+    phase = np.asarray(time) % PERIOD
+    up = np.clip((phase - rise) / edge, 0.0, 1.0)
+    down = np.clip((phase - fall) / edge, 0.0, 1.0)
+    return high * (up - down)
+
+
+def grid(stop=bench.STOP_PERIODS * PERIOD, step=50e-12):
+    return np.arange(0.0, stop + step / 2, step)
+
+
+def test_grounding_instant_known_answer():
+    time = grid()
+    reads = [(6, bench.CHARGE_BEFORE), (9, bench.HELD_AT), (30, bench.HELD_AT)]
+    instants = bench.grounding_instants(time, share_train(time), 0.9, reads)
+    expected = [period * PERIOD + SHARE_RISE + 0.05e-9 for period, _ in reads]
+    np.testing.assert_allclose(instants, expected, atol=1e-13)
+
+
+@pytest.mark.parametrize("share, reason", [
+    (dict(rise=23e-9, fall=24.4e-9), "does not rise"),
+    (dict(rise=16.5e-9, fall=20e-9), "falls before the read"),
+    (dict(high=0.0), "does not rise"),
+])
+def test_grounding_instant_rejects(share, reason):
+    time = grid()
+    with pytest.raises(bench.BenchError, match=reason):
+        bench.grounding_instants(time, share_train(time, **share), 0.9, [(9, bench.HELD_AT)])
+
+
+def test_grounding_after_the_charge_read_fails():
+    time = grid()
+    with pytest.raises(bench.BenchError, match="does not rise"):
+        bench.grounding_instants(time, share_train(time, rise=18.5e-9), 0.9,
+                                 [(bench.CAP_PERIOD, bench.CHARGE_BEFORE)])
+
+
+def falling_gate(time, level_at_instant, slope=-0.4e9):
+    # a gate still falling where the plates are grounded, so a read at another instant differs
+    phase = np.asarray(time) % PERIOD
+    return level_at_instant + slope * (phase - SHARE_RISE - 0.05e-9)
+
+
+def test_open_gate_read_at_the_grounding_instant():
+    time = grid()
+    top = np.full_like(time, 0.9)
+    reads = [(9, bench.HELD_AT), (10, bench.HELD_AT)]
+    drive, _ = bench.open_gate_v(time, share_train(time), falling_gate(time, 1.15), top, 0.9, reads)
+    assert drive == pytest.approx(0.25, abs=1e-6)
+
+    # swapped: a tap node above the gate gives a negative drive
+    drive, _ = bench.open_gate_v(time, share_train(time), top, falling_gate(time, 1.15), 0.9, reads)
+    assert drive == pytest.approx(-0.25, abs=1e-6)
+
+
+@pytest.mark.parametrize("order", [(0.45, 0.1, -0.2), (-0.2, 0.1, 0.45)])
+def test_open_gate_takes_the_worst_period(order):
+    time = grid()
+    reads = [(9, bench.HELD_AT), (20, bench.HELD_AT), (40, bench.HELD_AT)]
+    gate = np.full_like(time, -0.9)
+    for (period, _), value in zip(reads, order):
+        inside = (time >= period * PERIOD) & (time < (period + 1) * PERIOD)
+        gate[inside] = 0.8 + value
+    top = np.full_like(time, 0.8)
+    drive, period = bench.open_gate_v(time, share_train(time), gate, top, 0.9, reads)
+    assert drive == pytest.approx(0.45, abs=1e-9)
+    assert period == reads[order.index(0.45)][0]
+
+
+def write_waves(path, gates=None, drop=None, stop=None):
+    time = grid(stop or bench.STOP_PERIODS * PERIOD, 0.25e-9)
+    columns = {"vdd": np.full_like(time, 1.8)}
+    for size in range(bench.SIZES):
+        columns[f"s{size}"] = share_train(time)
+        for side in model_fit.SIDES:
+            columns[f"t{size}{side}"] = np.full_like(time, 0.9)
+            columns[bench.gate_node(size, side)] = np.zeros_like(time)
+    for node, values in (gates or {}).items():
+        columns[node] = values(time)
+    columns.pop(drop, None)
+    names = ["time"] + [f"v({node})" for node in columns]
+    np.savetxt(path, np.c_[time, *columns.values()], header=" ".join(names), comments="")
+    return path
+
+
+def read_sizes(path):
+    return [bench.Waves(path)] * bench.SIZES
+
+
+def test_fit_gates_pass_and_fail(tmp_path):
+    waves = read_sizes(write_waves(tmp_path / "taps.dat"))
+    assert bench.check_fit_gates(waves) == pytest.approx(-0.9)
+
+    def late(time):
+        inside = (time >= 20 * PERIOD) & (time < 21 * PERIOD)
+        return np.where(inside, 1.3, 0.0)
+
+    waves = read_sizes(write_waves(tmp_path / "late.dat", {"g3n": late}))
+    with pytest.raises(bench.BenchError, match=r"size 3 n 0\.400 V in period 20"):
+        bench.check_fit_gates(waves)
+
+    # the core's gate is an inner net of the core cell
+    waves = read_sizes(write_waves(tmp_path / "core.dat", {"xt7.xdut.gatep": late}))
+    with pytest.raises(bench.BenchError, match="size 7 p"):
+        bench.check_fit_gates(waves)
+
+
+def test_fit_gates_missing_or_garbled_waves(tmp_path):
+    waves = read_sizes(write_waves(tmp_path / "drop.dat", drop="s5"))
+    with pytest.raises(bench.BenchError, match=r"lacks v\(s5\)"):
+        bench.check_fit_gates(waves)
+    with pytest.raises(bench.BenchError, match="does not cover"):
+        bench.Waves(write_waves(tmp_path / "short.dat", stop=30 * PERIOD))
+
+    path = write_waves(tmp_path / "nan.dat")
+    lines = path.read_text().splitlines()
+    lines[100] = re.sub(r"\S+$", "nan", lines[100])
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(bench.BenchError, match="garbled"):
+        bench.Waves(path)
+    lines[100] = lines[100].rsplit(" ", 1)[0]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises((bench.BenchError, ValueError)):
+        bench.Waves(path)
+
+
+@pytest.mark.parametrize("text, expected", [
+    ("sample 0 0.1\nopen_gate_v = -0.455083\n", -0.455083),
+    ("open_gate_v = 0.25\n", 0.25),
+])
+def test_core_open_gate(text, expected):
+    assert bench.core_open_gate_v(text) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("open_gate_v = 0.35\n", "more than 0.3"),
+    ("sample 0 0.1\n", "0 open_gate_v lines"),
+    ("open_gate_v = -0.4\nopen_gate_v = -0.5\n", "2 open_gate_v lines"),
+    ("open_gate_v = high\n", "garbled"),
+    ("open_gate_v = nan\n", "nan"),
+])
+def test_core_open_gate_rejects(text, reason):
+    with pytest.raises(bench.BenchError, match=reason):
+        bench.core_open_gate_v(text)
+
+
+def test_core_deck_keeps_the_fit_tolerance(tmp_path):
+    bench.write_core_deck(tmp_path, "/kit/header.spice", "/cells/netlist.spice")
+    lines = (tmp_path / "model_core.sp").read_text().splitlines()
+    assert lines[1:4] == [".include /kit/header.spice", ".include /cells/netlist.spice",
+                          ".include buffer.sp"]
+    tolerances = [float(value) for value in
+                  re.findall(r"(?mi)^\.options?\b.*\breltol=(\S+)", "\n".join(lines))]
+    assert len(tolerances) >= 2
+    assert tolerances[-1] == bench.RELTOL
+    assert tolerances[0] != bench.RELTOL
+    control = lines.index(".control")
+    assert lines[control - 1] == f".option reltol={bench.RELTOL:g}"
+
+    source = tmp_path / "plain.sp"
+    source.write_text("title\n.option reltol=1e-4\nv1 a 0 1\n.end\n")
+    with pytest.raises(bench.BenchError, match="control"):
+        bench.write_core_deck(tmp_path, "h", "n", source)
+
+
+def test_fit_decks_hold_one_size_each(tmp_path):
+    template = (BENCH / "model_taps.sp").read_text()
+    for size in range(bench.SIZES):
+        deck = bench.fit_deck(template, size)
+        assert re.findall(r"(?m)^xt(\d+) ", deck) == [str(size)]
+        assert f"wrdata fit_{size}.dat v(vdd) v(s{size}) " in deck
+        assert f"v({bench.gate_node(size, 'n')})" in deck
+        assert "@" not in deck.replace("@HEADER@", "").replace("@NETLIST@", "") \
+            .replace("@INCLUDES@", "").replace("@RELTOL@", "").replace("@STOP@", "")
+
+    lines = template.splitlines()
+    first = next(index for index, line in enumerate(lines) if line.startswith("xt3 "))
+    for broken in (lines[:first] + lines[first + 1:], lines + [lines[first]]):
+        with pytest.raises(bench.BenchError, match="one xt line"):
+            bench.fit_deck("\n".join(broken), 3)
+
+
+def test_fit_reads_lie_where_the_plates_are_grounded():
+    deck = (BENCH / "model_taps.sp").read_text()
+    delay, width = re.search(r"(?m)^vshr .*pulse\(0 \{vdd\} ([\d.]+)n \S+ \S+ ([\d.]+)n 25n\)",
+                             deck).groups()
+    rise, fall = float(delay) * 1e-9, (float(delay) + float(width)) * 1e-9
+    assert bench.FALL + 3e-9 < rise
+    for period, first in bench.fit_reads():
+        assert rise + 1e-9 < first <= bench.HELD_AT < fall
+    assert rise + 1e-9 < bench.CHARGE_BEFORE < bench.CHARGE_ON[0] < bench.CHARGE_ON[1] \
+        < bench.CHARGE_AFTER < bench.HELD_AT
+    assert {period for period, _ in bench.fit_reads()} >= {bench.CAP_PERIOD,
+                                                          *range(bench.DC_FIRST, bench.STOP_PERIODS)}
+
+
+@pytest.mark.parametrize("word", ["conducting", "slipped", "unread"])
+def test_tap_breakdown_rejects_a_flagged_read(word):
+    lines = [f"tap {tap} frame {frame} {0.3 * math.cos(2 * math.pi * 3 * frame / 16):.9e}"
+             for tap in range(measure.TAP_COUNT) for frame in range(16)]
+    assert post_taps.read_taps("\n".join(lines), measure.TAP_COUNT, 16).shape == (15, 16)
+    lines[5 * 16 + 4] = f"tap 5 frame 4 {word} 0.42"
+    with pytest.raises(ValueError, match=f"tap 5 frame 4 {word}"):
+        post_taps.read_taps("\n".join(lines), measure.TAP_COUNT, 16)

@@ -29,6 +29,11 @@ FIR Filter", Section III.
 ```
 
 In phase i (0 to 14) tap i tracks the input and holds it at the falling edge of its phase.
+The sample is frozen first at the tap capacitors' bottom plates: each bottom plate reaches
+vss through its own NMOS, which opens at the phase's fall, and the bootstrapped switch on the
+top plate opens some 0.5 to 1.5 ns later from a delayed copy of the phase. The bottom plates
+are on vss again while the outputs share, and are released about 3.5 ns after phase 15 falls,
+once the output switches have opened.
 In phase 14 the reset switch shorts the two outputs, and in phase 15 the fifteen taps of
 each side are connected to that side's output, where the ADC capacitor CADC (1998.4 fF) takes
 part in the sharing. The differential output is then sum(Ci * Vin(ti)) / (CFIR + CADC + Cout),
@@ -43,34 +48,37 @@ under ngspice. Each figure names its run, listed below the table. The datasheet
 
 | row | figure | limit | corner | source | run |
 |---|---|---|---|---|---|
-| function_typical | channel SFDR 75.9 dB | at least 62 dB | tt | schematic | K |
-| function | 75.9 dB (tt), 77.6 dB (ss_cold), 71.0 dB (ff_hot) | at least 60 dB | all | schematic | K |
-| core_sfdr (channel) | 83.2 dB (tt), 70.8 dB (ss_cold), 63.3 dB (ff_hot), worst of 3 mismatch samples | at least 62 dB | all | schematic | K |
-| core_sfdr (drawn core) | 68.0 dB (tt), 68.9 dB (ss_cold), 69.5 dB (ff_hot), worst of 3 mismatch samples | at least 62 dB | all | extracted | K |
-| core_sfdr_stretch | 86.8 dB | at least 70 dB (stretch) | tt | schematic | K |
-| attenuation | 39.8 dB worst (ss_cold, sample 1), 41.9 dB at tt | at least 38 dB | all, 3 mismatch samples | schematic | K |
-| bandwidth | -0.36% against 1.7217 MHz | within 5% | tt | schematic | K |
-| noise | 57.1 uV (tt), 47.2 uV (ss_cold), 66.6 uV (ff_hot), a `.noise` estimate | at most 120 uV | all | schematic | K |
-| stress | 2.123 V (tt), 1.944 V (ss_cold), 2.263 V (ff_hot), missed | at most 1.98 V | all | schematic | K |
-| power | 79.9 uW (channel 36.8 uW, generator and clock buffer 43.1 uW) | at most 150 uW | tt | schematic, routed generator cells | K |
-| imd3 | 95.4 dBc (tt), 77.8 dBc (ss_cold), 87.0 dBc (ff_hot) | at least 60 dBc | all | model | K |
-| model_agreement | 1.63 dB (model 97.01 dB, core 95.38 dB) | at most 3 dB | tt | model against schematic | K |
+| function_typical | channel SFDR 80.4 dB | at least 62 dB | tt | schematic | M |
+| function | 80.4 dB (tt); ss_cold and ff_hot in CI only | at least 60 dB | all | schematic | M |
+| core_sfdr (channel) | 81.8 dB (tt, reltol 1e-4), 86.4 dB (ss_cold), 90.6 dB (ff_hot) without mismatch; 101.2 dB at tt at reltol 1e-5 | at least 62 dB | all | schematic | M |
+| core_sfdr (drawn core) | 86.8 / 93.3 / 87.9 dB (tt), 80.0 / 80.6 / 82.0 dB (ss_cold), 82.6 / 103.7 / 84.4 dB (ff_hot), three mismatch samples, reltol 1e-4 | at least 62 dB | all | extracted | M |
+| core_sfdr_stretch | 101.2 dB at reltol 1e-5 | at least 70 dB (stretch) | tt | schematic | M |
+| attenuation | 42.59 dB (tt), 41.57 dB (ss_cold), without mismatch | at least 38 dB | all, 3 mismatch samples | schematic | M |
+| bandwidth | +0.065% against 1.7217 MHz | within 5% | tt | schematic | M |
+| noise | 57.1 uV (tt), 47.2 uV (ss_cold), 66.8 uV (ff_hot), a `.noise` estimate | at most 120 uV | all | schematic | M |
+| stress | 2.263 V at ff_hot before the bottom-plate change; rerun in CI | at most 1.98 V | all | schematic | K |
+| power | analog part 51.0 uW at tt from the channel bench; the total with the generator in CI | at most 150 uW | tt | schematic, routed generator cells | M |
+| imd3 | 92.2 dBc (tt), 91.9 dBc (ss_cold), 103.1 dBc (ff_hot) | at least 60 dBc | all | model | M |
+| model_agreement | 0.45 dB (model 116.39 dB, core 115.94 dB) | at most 3 dB | tt | model against schematic | M |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 | | Icarus | K |
 | flow_setup, flow_hold, flow_route | 5.724 ns, 0.164 ns, 0 violations | at least 0, at least 0, 0 | ss and ff libraries, 5% derate | routed | K |
-| boost rows (own) | core 0.848 to 0.916, tap 0 0.835 to 0.918; pass within 1.15 ns; 99.85% settled at mid-phase or better | 0.8 to 0.95, 2 ns, 1% | all | schematic | K |
+| boost rows (own) | core 0.85 to 0.92, tap 0 0.827 to 0.888; pass within 1.54 ns; 99.8% settled at mid-phase or better | 0.8 to 0.95, 2 ns, 1% | all | schematic | M |
+| sampling_order (own) | 556 ps (tt), 755 ps (ss_cold), 462 ps (ff_hot) | at least 300 ps | all | schematic | M |
+| instant_spread, instant_spread_max (own) | 23.6 and 62.4 ps (tt), 43.9 and 131.5 ps (ss_cold), missed | at most 30 and 100 ps | all, 3 mismatch samples | schematic | M |
+| open_delay (own) | 1.21 ns (tt), 1.83 ns (ss_cold), missed | at most 1.5 ns | all, 3 mismatch samples | schematic | M |
 
-The output common mode, which the ADC must accept, is 0.745 V at tt, 0.733 V at ss_cold and
-0.756 V at ff_hot (run K). It sits below the 0.9 V input common mode because each output bootstrap's
-bottom-plate net is charged from its output at every sharing phase. The outputs step by
-0.4 to 0.6 mV as the ph15 switches open. The differential DC gain is just under 0.5.
+The output common mode, which the ADC must accept, is 0.746 V at tt (run M). It sits below
+the 0.9 V input common mode because each output bootstrap's bottom-plate net is charged from
+its output at every sharing phase. The outputs step by 0.7 mV as the ph15 switches open. The
+differential DC gain is just under 0.5.
 
-The drawn core (tap 7 sampler, its driver and the C7 pair) covers 6594.9 um2 and carries
-586.2 fF of extracted wiring capacitance (run K). Its layout passes DRC in KLayout and Magic
-with zero errors and matches its schematic in LVS. Its C7 MIM is trimmed to 10.45 um a side,
-so that with the 18.9 fF of its drawn top plate it holds C7. The channel's benches simulate
-the core's schematic with that wire as an estimated load, because the extracted core's gate
-falls 1.1 to 2.7 ns later than the schematic taps' and the response bench then misses the
-attenuation row (see `signoff/pending` and the design notes).
+The drawn core (tap 7 sampler with its bottom-plate switches and their gate driver, its phase
+driver and the C7 pair) covers 8461.2 um2 and carries 702.0 fF of extracted wiring
+capacitance (run M). Its layout passes DRC in KLayout and Magic with zero errors and matches
+its schematic in LVS. Its C7 MIM is trimmed to 10.43 um a side, so that with the 19.5 fF of
+its drawn top plate it holds C7. The channel's benches still simulate the core's schematic
+with that plate as an estimated load, because the drawn core keeps 280 fF of Cb while the
+wired taps need 560 fF (see `signoff/pending` and the design notes).
 
 ![core layout](doc/core_layout.png)
 
@@ -97,9 +105,13 @@ Runs:
   2425 s (40.4 minutes) on 8 cores, beside two other ngspice runs of the power deck.
 - L: `.ci/run` again on a clean clone with an empty HOME, on the revision after K's documents
   and plots, with the same verdicts and figures, in 1841 s (30.7 minutes) on an idle machine.
+- M: `signoff sim` of single benches on the working revisions of 2026-12-24 with bottom-plate
+  sampling: channel at tt, response at tt and ss_cold, core, boost and model at every corner,
+  noise at every corner, `make crossings`, `make tap-breakdown` at tt, and `signoff run
+  signoff/core.toml` (design notes). Mismatch samples were run only where the row says so.
 
 `make channel` runs the whole channel at tt and prints nothing until the run ends, about
-10 minutes later on an idle machine. `make tap-breakdown`, `make crossings`, `make
+46 minutes later on this machine beside four other simulations. `make tap-breakdown`, `make crossings`, `make
 model-sweep` and `make plots` run benches and scripts that CI does not run; their results are
 in the design notes.
 
@@ -113,13 +125,13 @@ their figures and reasons. CI prints that list.
 | phase generator | `rtl/phase_gen.sv` | clk, rst_n, slot[1:0], sync, ph[15:0] |
 | d_cosim wrapper | `rtl/phase_gen_cosim.sv` | in[4:0] = {sync, slot, rst_n, clk}, out[15:0] = ph |
 | driver | `circuit/driver.sp` | ph, phi, phib, vdd, vss |
-| bootstrap | `circuit/bootstrap.sp` | ref, gate, body, top, phi, phib, vdd, vss |
-| sampler | `circuit/sampler.sp` | inp, inn, topp, topn, ph, vdd, vss, bodyp, bodyn, cbp, cbn |
-| core | `circuit/core.sp` | inp, inn, topp, topn, ph, vdd, vss |
-| share | `circuit/share.sp` | t0p .. t14p, t0n .. t14n, outp, outn, ph14, ph15, vdd, vss |
+| bootstrap | `circuit/bootstrap.sp` | ref, gate, body, top, mid, ctl, phi, phib, vdd, vss |
+| sampler | `circuit/sampler.sp` | inp, inn, topp, topn, botp, botn, ph, share, vdd, vss, and the boosted nets gatep, gaten, cbp, cbn, midp, midn, ctlp, ctln, bodyp, bodyn |
+| core | `circuit/core.sp` | inp, inn, topp, topn, ph, share, vdd, vss |
+| share | `circuit/share.sp` | t0p .. t14p, t0n .. t14n, outp, outn, ph14, ph15, share, vdd, vss |
 | channel | `circuit/channel.sp` | inp, inn, outp, outn, ph0 .. ph15, vdd, vss |
 | well junctions | `circuit/wells.sp` | isolated p-well and deep n-well diodes |
-| tap table | `circuit/taps.sp` | switch width and MIM side of every tap |
+| tap table | `circuit/taps.sp` | switch width, capacitance and MIM side of every tap, and the estimated loads of a schematic tap |
 | core layout | `layout/core.tcl` | Magic script, written to build/layout/core.gds by `make layout` |
 | channel model | `model/channel_model.sv` | ph[15:0], real vinp, vinn, voutp, voutn; parameter file from the model bench |
 | generator flow | `flow/` | ORFS configuration, constraints and timing script of the phase generator (sky130hd) |
