@@ -57,6 +57,9 @@ save v(xdut.g13n) v(xdut.g14n)
 save v(xdut.xtap0.bg) v(xdut.xtap1.bg) v(xdut.xtap2.bg) v(xdut.xtap3.bg) v(xdut.xtap4.bg)
 save v(xdut.xtap5.bg) v(xdut.xtap6.bg) v(xdut.xtap7.xsamp.bg) v(xdut.xtap8.bg) v(xdut.xtap9.bg)
 save v(xdut.xtap10.bg) v(xdut.xtap11.bg) v(xdut.xtap12.bg) v(xdut.xtap13.bg) v(xdut.xtap14.bg)
+* trtol 7 in place of the 1 that the generator's XSPICE devices force halves the run time; at
+* tt without mismatch it read 41.99 dB of attenuation where trtol 1 read 42.59 dB
+set xtrtol=7
 tran 50p 6.6u 0 1n
 let vout = v(outp) - v(outn)
 let half = mean(v(vdd))/2

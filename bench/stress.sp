@@ -38,8 +38,6 @@ rsn sn inn 1k
 .control
 set num_threads=1
 .include $ROOT/build/stress/save.ctl
-* the generator's XSPICE devices would force trtol to 1 and double the time points
-set xtrtol=7
 tran 50p 4.15u 0 1n
 .include $ROOT/build/stress/probes.ctl
 .endc

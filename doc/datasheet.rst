@@ -8,7 +8,8 @@ charge with the ADC's sampling capacitor once per 400 ns frame. The result is a 
 response (-3 dB at 1.72 MHz) ahead of a 2.5 MS/s output, and four channels offset by four
 clock periods feed a 10 MS/s SAR ADC. Every sampling switch is an NMOS switch bootstrapped
 from the 1.8 V core supply, with a shaped gate rise and a two-step turn-off, so no boosted rail
-or thick-oxide device is needed. The filter principle and its coefficient set (scaled here by
+or thick-oxide device is needed. Each sample is frozen first at the tap capacitors' bottom
+plates, whose own NMOS switches open at the fall of the phase before the bootstrapped switch. The filter principle and its coefficient set (scaled here by
 eight) follow P. Harpe, "A Compact 10b SAR ADC with Unit-Length Capacitors and a Passive FIR
 Filter", Section III.
 
@@ -86,8 +87,9 @@ Performance
 -----------
 
 Every row of the specification, with its figure, the corners it covers and the run that made
-it. Run K is the CI run described in the README. Schematic means transistors with kit
-models, junction areas and estimated wire loads, with the phase generator running in Icarus.
+it. Run M is the set of single-bench runs of this revision and run K the earlier CI run, both
+described in the README. Schematic means transistors with kit models, junction areas and
+estimated wire loads, with the phase generator running in Icarus.
 
 .. list-table::
    :header-rows: 1
@@ -99,71 +101,83 @@ models, junction areas and estimated wire loads, with the phase generator runnin
      - source
      - run
    * - channel SFDR (function, function_typical)
-     - 75.9 dB (tt), 77.6 dB (ss_cold), 71.0 dB (ff_hot)
+     - 80.4 dB (tt); ss_cold and ff_hot not run on this revision outside CI
      - at least 60 dB, 62 dB at tt
      - all
      - schematic
-     - K
+     - M
    * - core SFDR, drawn core
-     - 68.0 dB (tt), 68.9 dB (ss_cold), 69.5 dB (ff_hot), worst of 3 mismatch samples
+     - 86.8 / 93.3 / 87.9 dB (tt), 80.0 / 80.6 / 82.0 dB (ss_cold), 82.6 / 103.7 / 84.4 dB (ff_hot), three mismatch samples at reltol 1e-4
      - at least 62 dB
      - all
      - extracted
-     - K
+     - M
    * - core SFDR in the channel configuration
-     - 83.2 dB (tt), 70.8 dB (ss_cold), 63.3 dB (ff_hot), worst of 3 mismatch samples
+     - 101.2 dB (tt) at reltol 1e-5; 86.4 dB (ss_cold) and 90.6 dB (ff_hot) at 1e-4, without mismatch
      - at least 62 dB
      - all
      - schematic
-     - K
+     - M
    * - core SFDR stretch
-     - 86.8 dB
+     - 101.2 dB
      - at least 70 dB
      - tt
      - schematic
-     - K
+     - M
    * - attenuation, 9 to 11 MHz against 1 MHz
-     - 39.8 dB worst (ss_cold, mismatch sample 1), 41.9 dB at tt
+     - 42.59 dB (tt), 41.57 dB (ss_cold), without mismatch
      - at least 38 dB
      - all, 3 mismatch samples
      - schematic
-     - K
+     - M
    * - -3 dB bandwidth against 1.7217 MHz
-     - -0.36%
+     - +0.065%
      - within 5%
      - tt
      - schematic
-     - K
+     - M
    * - output noise, differential (a ``.noise`` estimate of the sampled kT/C)
-     - 57.1 uV (tt), 47.2 uV (ss_cold), 66.6 uV (ff_hot)
+     - 57.1 uV (tt), 47.2 uV (ss_cold), 66.8 uV (ff_hot)
      - at most 120 uV
      - all
      - schematic
-     - K
+     - M
    * - two-tone IMD3, 0.9 and 1.1 MHz, 0.6 Vppd each
-     - 95.4 dBc (tt), 77.8 dBc (ss_cold), 87.0 dBc (ff_hot)
+     - 92.2 dBc (tt), 91.9 dBc (ss_cold), 103.1 dBc (ff_hot)
      - at least 60 dBc
      - all
      - model
-     - K
+     - M
    * - model against core, single-tap SFDR
-     - 1.63 dB (model 97.01 dB, core 95.38 dB)
+     - 0.45 dB (model 116.39 dB, core 115.94 dB)
      - at most 3 dB
      - tt
      - model and schematic
-     - K
+     - M
    * - power, channel with generator and clock buffer
-     - 79.9 uW
+     - analog part 51.0 uW; 79.9 uW in all before the bottom-plate change
      - at most 150 uW
      - tt
      - schematic, routed generator cells
-     - K
+     - M, K
    * - largest terminal voltage of any transistor
-     - 2.123 V (tt), 1.944 V (ss_cold), 2.263 V (ff_hot), not met
+     - 2.263 V (ff_hot) before the bottom-plate change, not met
      - at most 1.98 V
      - all
      - schematic
      - K
+   * - sampling order, bottom plate ahead of top switch
+     - 556 ps (tt), 755 ps (ss_cold), 462 ps (ff_hot)
+     - at least 300 ps
+     - all
+     - schematic
+     - M
+   * - effective instants, rms and largest spread
+     - 23.6 and 62.4 ps (tt), 43.9 and 131.5 ps (ss_cold), not met
+     - at most 30 and 100 ps
+     - all
+     - schematic
+     - M
    * - generator logic bench and reset test
      - 0 failures, 0 unknown outputs
      - 0
@@ -177,18 +191,15 @@ models, junction areas and estimated wire loads, with the phase generator runnin
      - routed
      - K
 
-The stress row is not met. The local inverter that kicks each bootstrap's pass control is
-pulled outside the rails through its kick capacitor. The channel's benches simulate the
-core's schematic with the drawn top plate's wire as an estimated load, because the extracted
-core's gate falls later than the schematic taps'. Both stand with their figures in ``signoff/pending``, which also lists the
-other open items.
+The stress row and the effective-instant rows are not met. They stand with their figures in
+``signoff/pending``, which also lists the other open items. The channel's benches simulate
+the core's schematic with the drawn top plate as an estimated load.
 
 Output
 ------
 
 The differential DC gain is just under 0.5, set by CFIR / (CFIR + CADC + Cout) with
-CADC = CFIR = 1998.4 fF. The output common mode is 0.745 V at tt, 0.733 V at ss_cold and
-0.756 V at ff_hot (run K), below the input's 0.9 V, because each output bootstrap's bottom-plate net is charged
+CADC = CFIR = 1998.4 fF. The output common mode is 0.746 V at tt (run M), below the input's 0.9 V, because each output bootstrap's bottom-plate net is charged
 from its output at every sharing phase. The ADC must accept that common mode.
 
 Power by block
@@ -206,16 +217,18 @@ Power by block
    * - total
      - 79.9
 
-The figures come from the power bench in run K, two frames after settling with a 1.2 Vppd tone.
+The figures come from the power bench in run K, before the bottom-plate change, two frames
+after settling with a 1.2 Vppd tone. The channel bench reads 51.0 uW on the analog supply with
+bottom-plate sampling (run M).
 The kit's standard-cell netlists carry no diffusion areas and the deck has no wire
 capacitance on the generator, so the generator's share is an underestimate.
 
 Area
 ----
 
-The drawn core (tap 7 sampler with its driver and the C7 pair) covers 6594.9 um2 and carries
-586.2 fF of extracted wiring capacitance (run K). Its C7 MIM is 10.45 um a side, so that with
-its 18.9 fF of drawn top-plate wiring it holds C7.
+The drawn core (tap 7 sampler with its bottom-plate switches, its driver and the C7 pair)
+covers 8461.2 um2 and carries 702.0 fF of extracted wiring capacitance (run M). Its C7 MIM is
+10.43 um a side, so that with its 19.5 fF of drawn top plate it holds C7.
 
 .. image:: core_layout.png
 
@@ -223,7 +236,8 @@ Curves
 ------
 
 The curves are drawn by ``make plots`` (``doc/plots.py``) from the recorded runs named on each
-plot.
+plot. They come from run K, before the bottom-plate change, and were not redrawn on this
+revision.
 
 Frequency response of the transistor-level channel (tap weights and sampling instants from
 the response bench) against the ideal coefficient set:
