@@ -655,7 +655,23 @@ the channel before the bottom-plate change took the same 1754 accepted steps in 
 transient analysis instead of 115 s. The
 generator's XSPICE devices make ngspice lower trtol to 1, and ``set xtrtol=7`` keeps the
 analog default, which cut the steps of 0.6 us from 3076 accepted and 802 rejected to 1822 and
-192. The whole-channel decks use both, and their limit is 90 minutes.
+192. Neither setting suits every deck, so each deck keeps what its own figures allow:
+
+=========  ==========  ======  ========================================================
+deck       solver      trtol   reason
+=========  ==========  ======  ========================================================
+channel    KLU         1       at trtol 7 the SFDR read 62.1 dB against 80.4 dB
+response   default     7       KLU had not finished 0.3 us after 7.6 minutes where the
+                               default solver took 2; trtol 7 read 41.99 dB of
+                               attenuation against 42.59 dB in half the time (28 against
+                               58 minutes at tt)
+stress     KLU         1       at trtol 7 a driver NOR of tap 0 read 3.60 V from drain to
+                               gate at ff_hot, a ringing of the integrator; trtol 1 reads
+                               2.26 V (28 minutes)
+power      KLU         1       trtol 7 was not tried on the power deck
+=========  ==========  ======  ========================================================
+
+The whole-channel benches have a limit of 90 minutes.
 
 Effective sampling instants
 ---------------------------
