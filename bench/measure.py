@@ -1,5 +1,6 @@
 import math
 import os
+import re
 from pathlib import Path
 from typing import NamedTuple
 
@@ -38,6 +39,19 @@ def run_text(name="run.log"):
     if not text.strip():
         raise ValueError(f"{path} is empty")
     return text
+
+
+def printed_figure(text, name):
+    values = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M)
+    if len(values) != 1:
+        raise ValueError(f"{len(values)} {name} lines, not one")
+    try:
+        value = float(values[0])
+    except ValueError:
+        raise ValueError(f"garbled {name} {values[0]!r}") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{name} is {value}")
+    return value
 
 
 def read_indexed(text, keyword, count):

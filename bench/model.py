@@ -378,15 +378,10 @@ def check_fit_gates(waves):
 
 
 def core_open_gate_v(text):
-    values = re.findall(r"^\s*open_gate_v\s*=\s*(\S+)\s*$", text, re.M)
-    if len(values) != 1:
-        raise BenchError(f"core run printed {len(values)} open_gate_v lines, not one")
     try:
-        value = float(values[0])
-    except ValueError:
-        raise BenchError(f"core run: garbled open_gate_v {values[0]!r}") from None
-    if not np.isfinite(value):
-        raise BenchError(f"core run: open_gate_v is {value}")
+        value = measure.printed_figure(text, "open_gate_v")
+    except ValueError as error:
+        raise BenchError(f"core run: {error}") from None
     if value > OPEN_GATE_V:
         raise BenchError(f"core run: top gate {value:.3f} V above the tap node where the plates "
                          f"are grounded, more than {OPEN_GATE_V} V")

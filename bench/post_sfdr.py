@@ -1,23 +1,12 @@
 #!/usr/bin/env python3
 import argparse
-import math
-import re
 import sys
 
 import measure
 
 
 def open_gate_v(text):
-    values = re.findall(r"^\s*open_gate_v\s*=\s*(\S+)\s*$", text, re.M)
-    if len(values) != 1:
-        raise ValueError(f"{len(values)} open_gate_v lines, not one")
-    try:
-        value = float(values[0])
-    except ValueError:
-        raise ValueError(f"garbled open_gate_v {values[0]!r}") from None
-    if not math.isfinite(value):
-        raise ValueError(f"open_gate_v is {value}")
-    return value
+    return measure.printed_figure(text, "open_gate_v")
 
 
 def main():
