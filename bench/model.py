@@ -67,8 +67,11 @@ CIRCUIT_FILES = {
 }
 # The core's held cubic term is about 1 uV at full scale. At reltol 1e-5 the core run reads
 # its third harmonic at the solver's floor near -104 dBc, and the fit of the core swings from
-# run to run, so the fit and the core run both use 1e-6.
+# run to run, so the fit and the core run both use 1e-6 at tt, where the agreement row is
+# judged. The other corners judge only imd3, which read 91.9 dBc at ss_cold at both 1e-5 and
+# 1e-6, so they run at 1e-5 in a third of the time.
 RELTOL = 1e-6
+RELTOL_OFF_TT = 1e-5
 PARALLEL_RUNS = 2
 # a top gate above its tap node by more than this when the plates are grounded still conducts
 OPEN_GATE_V = 0.3
@@ -81,6 +84,13 @@ TONE_COUNT = 400
 class BenchError(Exception):
     pass
 
+
+
+def reltol():
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise BenchError("SIGNOFF_CORNER is not set")
+    return RELTOL if corner == "tt" else RELTOL_OFF_TT
 
 def environment(name):
     value = os.environ.get(name, "")
@@ -191,7 +201,7 @@ def write_fit_deck(folder, header, netlist):
     template = (BENCH / "model_taps.sp").read_text()
     template = (template.replace("@HEADER@", header).replace("@NETLIST@", netlist)
                 .replace("@INCLUDES@", circuit_includes(netlist))
-                .replace("@RELTOL@", f"{RELTOL:g}")
+                .replace("@RELTOL@", f"{reltol():g}")
                 .replace("@STOP@", f"{STOP_PERIODS * PERIOD:.6e}"))
     for size in range(SIZES):
         (folder / f"fit_{size}.sp").write_text(fit_deck(template, size))
@@ -217,7 +227,7 @@ def write_core_deck(folder, header, netlist, source=ROOT / "bench/core.sp"):
     if len(control) != 1:
         raise BenchError(f"{Path(source).name} must hold exactly one .control block")
     deck = ([lines[0], f".include {header}", f".include {netlist}", ".include buffer.sp"]
-            + lines[1:control[0]] + [f".option reltol={RELTOL:g}"] + lines[control[0]:])
+            + lines[1:control[0]] + [f".option reltol={reltol():g}"] + lines[control[0]:])
     (folder / "model_core.sp").write_text("\n".join(deck) + "\n")
 
 

@@ -642,8 +642,9 @@ The core bench at tt, schematic, without mismatch, reads 77.7 dB at reltol 1e-3,
 1e-4, 101.2 dB at 1e-5 and 115.9 dB at 1e-6, so the held samples carry solver harmonics near
 -78, -82, -101 and below -116 dBc. The core bench runs at 1e-5, where a figure below about
 81 dB is the circuit's own and one above it is a lower bound. The model bench fits and runs
-the core at 1e-6, because at 1e-5 its single-tap SFDR and the core's differed by 8.6 dB at
-tt, both set by the solver.
+the core at 1e-6 at tt, because at 1e-5 its single-tap SFDR and the core's differed by 8.6 dB
+there, both set by the solver. At ss_cold and ff_hot, where only imd3 is judged, it runs at
+1e-5: imd3 read 91.9 dBc at ss_cold at both tolerances and 101.4 against 103.1 dBc at ff_hot.
 
 Whole-channel run time
 ----------------------

@@ -410,7 +410,8 @@ def test_core_open_gate_rejects(text, reason):
         bench.core_open_gate_v(text)
 
 
-def test_core_deck_keeps_the_fit_tolerance(tmp_path):
+def test_core_deck_keeps_the_fit_tolerance(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     bench.write_core_deck(tmp_path, "/kit/header.spice", "/cells/netlist.spice")
     lines = (tmp_path / "model_core.sp").read_text().splitlines()
     assert lines[1:4] == [".include /kit/header.spice", ".include /cells/netlist.spice",
@@ -468,3 +469,13 @@ def test_tap_breakdown_rejects_a_flagged_read(word):
     lines[5 * 16 + 4] = f"tap 5 frame 4 {word} 0.42"
     with pytest.raises(ValueError, match=f"tap 5 frame 4 {word}"):
         post_taps.read_taps("\n".join(lines), measure.TAP_COUNT, 16)
+
+
+def test_tolerance_follows_the_corner(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    assert bench.reltol() == bench.RELTOL == 1e-6
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_cold")
+    assert bench.reltol() == bench.RELTOL_OFF_TT == 1e-5
+    monkeypatch.delenv("SIGNOFF_CORNER")
+    with pytest.raises(bench.BenchError, match="SIGNOFF_CORNER"):
+        bench.reltol()
