@@ -247,9 +247,9 @@ results table of the README.
      - Distortion figures at the default tolerance measured the solver as much as the
        circuit.
      - serious
-     - The core bench runs at reltol 1e-5 and the model bench at 1e-6, where the core's own
-       solver floor lies near -104 dBc and -124 dBc. The channel bench was checked at two
-       tolerances.
+     - The core bench runs at reltol 1e-5 and the model bench at 1e-6 at tt, where the
+       core's own solver floor lies near -101 dBc and below -116 dBc. The channel bench was
+       checked against trtol 7; its check at reltol 1e-4 did not finish.
      - core bench at tt: 77.7, 81.8, 101.2 and 115.9 dB at reltol 1e-3 to 1e-6; channel
        bench figures in the design notes (Solver tolerance of the channel bench)
    * - R29
