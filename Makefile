@@ -56,11 +56,24 @@ test: test-rtl test-measure
 channel: all
 	signoff sim signoff/channel.toml channel --corner tt
 
+# The configurations run side by side, so the drawn core's short runs fill the cores that the
+# channel's long whole-channel runs leave idle; each log is printed when its run ends.
 check: all test
-	@for config in $(CONFIGS); do \
+	@mkdir -p build/check; \
+	for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue ;; esac; \
-	    signoff run $$config || exit 1; \
-	done
+	    name=$$(basename $$config .toml); \
+	    { signoff run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status; } & \
+	done; \
+	wait; \
+	status=0; \
+	for config in $(CONFIGS); do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    name=$$(basename $$config .toml); \
+	    cat build/check/$$name.log; \
+	    test "$$(cat build/check/$$name.status 2>/dev/null)" = 0 || { echo "check: $$config failed"; status=1; }; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build/rtl build/stress build/flow
