@@ -185,11 +185,18 @@ what this needs and calls it):
 
     make check
 
-On this machine (8 cores) `.ci/run` on a clean clone with an empty HOME took 30.7 minutes
-of wall time on an otherwise idle machine (run L), against an aim of 30, and 40.4 minutes
-beside other simulations (runs H and K). One landing run took 55.4 minutes. Nine response runs of
-about 16 minutes each under full load set the length. CI ends with SIGNOFF OPEN when only
-the rows in `signoff/pending` fail, and prints that list.
+`make check` runs the channel's and the drawn core's configurations side by side. Before the
+bottom-plate change `.ci/run` took 30.7 minutes on an idle machine of 8 cores (run L) and 40.4
+minutes beside other simulations (run K). On the machine of run M a whole-channel run takes
+far longer: with all 8 cores busy a response run took about 35 minutes (trtol 7), and the
+channel bench 46 minutes and the stress bench 28 minutes with four other runs beside them
+(trtol 1, KLU). The CPU minutes of the configuration are then about 800, set by the nine
+response runs (about 315), the three channel runs (about 150), the three stress runs (about
+100), the core bench at reltol 1e-5 (27 runs in both configurations and the planted n-well
+fault, about 100) and the model bench (about 60), so a run of `.ci/run` takes well over the
+aim of 30 minutes there. Run M's `.ci/run` on a clean clone with an empty HOME had not ended
+when these figures were written. CI ends with SIGNOFF OPEN when only the rows in
+`signoff/pending` fail, and prints that list.
 
 ## Documents
 
