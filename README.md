@@ -105,6 +105,10 @@ Runs:
   2425 s (40.4 minutes) on 8 cores, beside two other ngspice runs of the power deck.
 - L: `.ci/run` again on a clean clone with an empty HOME, on the revision after K's documents
   and plots, with the same verdicts and figures, in 1841 s (30.7 minutes) on an idle machine.
+- N: `.ci/run` on a clean clone with an empty HOME, started on revision df588c3 (before the
+  model's tolerance off tt, the side-by-side configurations and the last documents); its
+  response runs with mismatch are quoted in `signoff/pending`, and it had not ended when
+  this revision was committed.
 - M: `signoff sim` of single benches on the working revisions of 2026-12-24 with bottom-plate
   sampling: channel at tt, response at tt and ss_cold, core, boost and model at every corner,
   noise at every corner, `make crossings`, `make tap-breakdown` at tt, and `signoff run
