@@ -198,7 +198,7 @@ channel bench 46 minutes and the stress bench 28 minutes with four other runs be
 response runs (about 315), the three channel runs (about 150), the three stress runs (about
 100), the core bench at reltol 1e-5 (27 runs in both configurations and the planted n-well
 fault, about 100) and the model bench (about 60), so a run of `.ci/run` takes well over the
-aim of 30 minutes there. Run M's `.ci/run` on a clean clone with an empty HOME had not ended
+aim of 30 minutes there. Run N had not ended
 when these figures were written. CI ends with SIGNOFF OPEN when only the rows in
 `signoff/pending` fail, and prints that list.
 
