@@ -37,6 +37,7 @@ module channel_model #(
     real vlast [0:1][0:TAPS-1];
     real rate [0:1][0:TAPS-1];
     real tlast [0:TAPS-1];
+    real trise [0:TAPS-1];
 
     // parameter file
     task automatic read_params();
@@ -195,6 +196,7 @@ module channel_model #(
             rate[0][i] = 0.0;
             rate[1][i] = 0.0;
             tlast[i] = $realtime;
+            trise[i] = $realtime;
             tracking = 1;
             while (ph[i] === 1'b1) begin
                 #(STEP_NS);
@@ -210,6 +212,9 @@ module channel_model #(
             for (int s = 0; s < 2; s++) begin
                 v = vtap[s][i] - vcm;
                 span = ($realtime - tlast[i]) * 1e-9 + delay_at(s, i, v);
+                // no switch opens before its phase rose: a fitted delay reaching further back
+                // would carry the tap past the start of its tracking
+                if (span < (trise[i] - tlast[i]) * 1e-9) span = (trise[i] - tlast[i]) * 1e-9;
                 vtap[s][i] = held(s, i, carried(s, i, span));
             end
             tracking = 0;

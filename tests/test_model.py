@@ -229,6 +229,19 @@ def test_model_sampling_delay_moves_the_phase(tmp_path):
 
 
 @needs_icarus
+def test_model_opening_before_the_phase_rise_is_held_at_the_rise(tmp_path):
+    # delays of -1 and -2 us both point far before the phase rose; the tap then holds its
+    # value at the rise in both, a phase earlier than the ideal tap, and stays finite
+    early = samples(simulate(tmp_path, "model_single_tb", params_with(tmp_path / "early.txt", t0=-1e-6)), 128)
+    rise = samples(simulate(tmp_path, "model_single_tb",
+                            params_with(tmp_path / "rise.txt", t0=-2e-6)), 128)
+    assert np.all(np.isfinite(early))
+    np.testing.assert_allclose(early, rise, atol=1e-9)
+    ideal = samples(simulate(tmp_path, "model_single_tb", params_with(tmp_path / "ideal.txt")), 128)
+    assert np.max(np.abs(early - ideal)) > 0.01
+
+
+@needs_icarus
 def test_model_two_tone_imd3_of_a_cubic(tmp_path):
     p3 = 0.05
     amplitude = 0.15
