@@ -196,6 +196,12 @@ TOP_WIRE_FF = 9.0
 BOTTOM_WIRE_FF = 8.5
 TOP_JUNCTION_FF_PER_UM = 2.05
 BOTTOM_JUNCTION_FF_PER_UM = 3.9
+# tap 7 is the core schematic: the channel puts the drawn top plate (fringe and wire) on its
+# tap node, and its bottom plate carries no estimate; junctions from the same charge-step run
+CORE_TOP_WIRE_FF = 19.5
+CORE_TOP_JUNCTION_FF = 8.25
+CORE_BOTTOM_FF = 15.6
+
 # a top gate above its input by more than this at a step edge still conducts
 GATE_LIMIT_V = 0.5
 # the deck prints -100 V where no time point lies within a step edge
@@ -205,12 +211,16 @@ GATE_FLOOR_V = -10.0
 def tap_parasitics_ff():
     # the tap table's Ci holds the tap-node wiring, which is not across the plates
     plates, top, bottom = [], [], []
-    for cap, width in zip(TAP_CAPS_FF, TAP_WIDTHS_UM):
-        # every tap of the channel, tap 7 too, carries the loads scaled from a 243.2 fF tap
-        ratio = cap / TAP_CAPS_FF[CORE_TAP]
-        wire = TOP_WIRE_FF * ratio
-        top.append(wire + TOP_JUNCTION_FF_PER_UM * width)
-        bottom.append(BOTTOM_WIRE_FF * ratio + BOTTOM_JUNCTION_FF_PER_UM * width)
+    for tap, (cap, width) in enumerate(zip(TAP_CAPS_FF, TAP_WIDTHS_UM)):
+        if tap == CORE_TAP:
+            wire = CORE_TOP_WIRE_FF
+            top.append(wire + CORE_TOP_JUNCTION_FF)
+            bottom.append(CORE_BOTTOM_FF)
+        else:
+            ratio = cap / TAP_CAPS_FF[CORE_TAP]
+            wire = TOP_WIRE_FF * ratio
+            top.append(wire + TOP_JUNCTION_FF_PER_UM * width)
+            bottom.append(BOTTOM_WIRE_FF * ratio + BOTTOM_JUNCTION_FF_PER_UM * width)
         plates.append(cap - wire)
     return np.array(plates), np.array(top), np.array(bottom)
 

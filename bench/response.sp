@@ -57,13 +57,13 @@ rgrid grid vss 1k
 set num_threads=1
 save v(outp) v(outn) v(ph0) v(ph15) v(vdd) v(inp) v(inn) v(step)
 save v(xdut.g0p) v(xdut.g1p) v(xdut.g2p) v(xdut.g3p) v(xdut.g4p) v(xdut.g5p) v(xdut.g6p)
-save v(xdut.g7p) v(xdut.g8p) v(xdut.g9p) v(xdut.g10p) v(xdut.g11p) v(xdut.g12p)
+save v(xdut.xtap7.gatep) v(xdut.g8p) v(xdut.g9p) v(xdut.g10p) v(xdut.g11p) v(xdut.g12p)
 save v(xdut.g13p) v(xdut.g14p)
 save v(xdut.g0n) v(xdut.g1n) v(xdut.g2n) v(xdut.g3n) v(xdut.g4n) v(xdut.g5n) v(xdut.g6n)
-save v(xdut.g7n) v(xdut.g8n) v(xdut.g9n) v(xdut.g10n) v(xdut.g11n) v(xdut.g12n)
+save v(xdut.xtap7.gaten) v(xdut.g8n) v(xdut.g9n) v(xdut.g10n) v(xdut.g11n) v(xdut.g12n)
 save v(xdut.g13n) v(xdut.g14n)
 save v(xdut.xtap0.bg) v(xdut.xtap1.bg) v(xdut.xtap2.bg) v(xdut.xtap3.bg) v(xdut.xtap4.bg)
-save v(xdut.xtap5.bg) v(xdut.xtap6.bg) v(xdut.xtap7.bg) v(xdut.xtap8.bg) v(xdut.xtap9.bg)
+save v(xdut.xtap5.bg) v(xdut.xtap6.bg) v(xdut.xtap7.xsamp.bg) v(xdut.xtap8.bg) v(xdut.xtap9.bg)
 save v(xdut.xtap10.bg) v(xdut.xtap11.bg) v(xdut.xtap12.bg) v(xdut.xtap13.bg) v(xdut.xtap14.bg)
 * trtol 7 in place of the 1 that the generator's XSPICE devices force halves the run time; at
 * tt without mismatch it read 41.99 dB of attenuation where trtol 1 read 42.59 dB
@@ -99,14 +99,14 @@ if late < 2e-9
     let index = index + 1
   end
   let tap = 0
-  foreach gate g0p g1p g2p g3p g4p g5p g6p g7p g8p g9p g10p g11p g12p g13p g14p
+  foreach gate g0p g1p g2p g3p g4p g5p g6p xtap7.gatep g8p g9p g10p g11p g12p g13p g14p
     let above = edges * (v(xdut.$gate) - v(inp)) - (1 - edges) * 100
     meas tran worst max above
     echo "stepgate $&tap p $&worst"
     let tap = tap + 1
   end
   let tap = 0
-  foreach gate g0n g1n g2n g3n g4n g5n g6n g7n g8n g9n g10n g11n g12n g13n g14n
+  foreach gate g0n g1n g2n g3n g4n g5n g6n xtap7.gaten g8n g9n g10n g11n g12n g13n g14n
     let above = edges * (v(xdut.$gate) - v(inn)) - (1 - edges) * 100
     meas tran worst max above
     echo "stepgate $&tap n $&worst"
@@ -119,7 +119,7 @@ if late < 2e-9
   let last = 125e-9 + 15*400e-9
   let opened = 0
   let tap = 0
-  foreach gate xtap0.bg xtap1.bg xtap2.bg xtap3.bg xtap4.bg xtap5.bg xtap6.bg xtap7.bg xtap8.bg xtap9.bg xtap10.bg xtap11.bg xtap12.bg xtap13.bg xtap14.bg
+  foreach gate xtap0.bg xtap1.bg xtap2.bg xtap3.bg xtap4.bg xtap5.bg xtap6.bg xtap7.xsamp.bg xtap8.bg xtap9.bg xtap10.bg xtap11.bg xtap12.bg xtap13.bg xtap14.bg
     let from = last + tap*25e-9 + 6e-9
     unlet opened
     meas tran opened when v(xdut.$gate)=0.5 fall=1 from=$&from
@@ -128,7 +128,7 @@ if late < 2e-9
     let tap = tap + 1
   end
   let tap = 0
-  foreach gate g0p g1p g2p g3p g4p g5p g6p g7p g8p g9p g10p g11p g12p g13p g14p
+  foreach gate g0p g1p g2p g3p g4p g5p g6p xtap7.gatep g8p g9p g10p g11p g12p g13p g14p
     let from = last + tap*25e-9 + 6e-9
     let above = v(xdut.$gate) - v(inp)
     unlet opened

@@ -30,9 +30,9 @@ rsn sn inn 1k
 .ic v(xdut.t5n)=0 v(xdut.t6n)=0 v(xdut.t7n)=0 v(xdut.t8n)=0 v(xdut.t9n)=0
 .ic v(xdut.t10n)=0 v(xdut.t11n)=0 v(xdut.t12n)=0 v(xdut.t13n)=0 v(xdut.t14n)=0
 .ic v(outp)=0 v(outn)=0
-.ic v(xdut.b0p)=0 v(xdut.b1p)=0 v(xdut.b2p)=0 v(xdut.b3p)=0 v(xdut.b4p)=0 v(xdut.b5p)=0 v(xdut.b6p)=0 v(xdut.b7p)=0
+.ic v(xdut.b0p)=0 v(xdut.b1p)=0 v(xdut.b2p)=0 v(xdut.b3p)=0 v(xdut.b4p)=0 v(xdut.b5p)=0 v(xdut.b6p)=0 v(xdut.xtap7.botp)=0
 .ic v(xdut.b8p)=0 v(xdut.b9p)=0 v(xdut.b10p)=0 v(xdut.b11p)=0 v(xdut.b12p)=0 v(xdut.b13p)=0 v(xdut.b14p)=0
-.ic v(xdut.b0n)=0 v(xdut.b1n)=0 v(xdut.b2n)=0 v(xdut.b3n)=0 v(xdut.b4n)=0 v(xdut.b5n)=0 v(xdut.b6n)=0 v(xdut.b7n)=0
+.ic v(xdut.b0n)=0 v(xdut.b1n)=0 v(xdut.b2n)=0 v(xdut.b3n)=0 v(xdut.b4n)=0 v(xdut.b5n)=0 v(xdut.b6n)=0 v(xdut.xtap7.botn)=0
 .ic v(xdut.b8n)=0 v(xdut.b9n)=0 v(xdut.b10n)=0 v(xdut.b11n)=0 v(xdut.b12n)=0 v(xdut.b13n)=0 v(xdut.b14n)=0
 
 .control

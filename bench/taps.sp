@@ -27,7 +27,7 @@ save v(xdut.t6p) v(xdut.t6n) v(xdut.t7p) v(xdut.t7n) v(xdut.t8p) v(xdut.t8n)
 save v(xdut.t9p) v(xdut.t9n) v(xdut.t10p) v(xdut.t10n) v(xdut.t11p) v(xdut.t11n)
 save v(xdut.t12p) v(xdut.t12n) v(xdut.t13p) v(xdut.t13n) v(xdut.t14p) v(xdut.t14n)
 save v(xdut.xtap0.bg) v(xdut.xtap1.bg) v(xdut.xtap2.bg) v(xdut.xtap3.bg) v(xdut.xtap4.bg)
-save v(xdut.xtap5.bg) v(xdut.xtap6.bg) v(xdut.xtap7.bg) v(xdut.xtap8.bg) v(xdut.xtap9.bg)
+save v(xdut.xtap5.bg) v(xdut.xtap6.bg) v(xdut.xtap7.xsamp.bg) v(xdut.xtap8.bg) v(xdut.xtap9.bg)
 save v(xdut.xtap10.bg) v(xdut.xtap11.bg) v(xdut.xtap12.bg) v(xdut.xtap13.bg) v(xdut.xtap14.bg)
 tran 50p 7.4u 0 1n
 let half = mean(v(vdd))/2
@@ -45,7 +45,7 @@ let tap = 0
 while tap < 15
   set index = "$&tap"
   if tap = 7
-    set bottom = "xdut.xtap7.bg"
+    set bottom = "xdut.xtap7.xsamp.bg"
   else
     set bottom = "xdut.xtap{$index}.bg"
   end

@@ -19,8 +19,7 @@ xtap5 inp inn t5p t5n b5p b5n ph5 share vdd vss g5p g5n c5p c5n m5p m5n
 + k5p k5n w5p w5n sampler w={tap5_width}
 xtap6 inp inn t6p t6n b6p b6n ph6 share vdd vss g6p g6n c6p c6n m6p m6n
 + k6p k6n w6p w6n sampler w={tap6_width}
-xtap7 inp inn t7p t7n b7p b7n ph7 share vdd vss g7p g7n c7p c7n m7p m7n
-+ k7p k7n w7p w7n sampler w={tap7_width}
+xtap7 inp inn t7p t7n ph7 share vdd vss core
 xtap8 inp inn t8p t8n b8p b8n ph8 share vdd vss g8p g8n c8p c8n m8p m8n
 + k8p k8n w8p w8n sampler w={tap8_width}
 xtap9 inp inn t9p t9n b9p b9n ph9 share vdd vss g9p g9n c9p c9n m9p m9n
@@ -36,7 +35,7 @@ xtap13 inp inn t13p t13n b13p b13n ph13 share vdd vss g13p g13n c13p c13n m13p m
 xtap14 inp inn t14p t14n b14p b14n ph14 share vdd vss g14p g14n c14p c14n m14p m14n
 + k14p k14n w14p w14n sampler w={tap14_width}
 
-* estimated well junctions of the taps' bootstraps
+* estimated well junctions of the taps' bootstraps; the drawn core carries its own
 xwell0 w0p w0n c0p c0n vdd vss sampler_wells w={tap0_width}
 xwell1 w1p w1n c1p c1n vdd vss sampler_wells w={tap1_width}
 xwell2 w2p w2n c2p c2n vdd vss sampler_wells w={tap2_width}
@@ -44,7 +43,6 @@ xwell3 w3p w3n c3p c3n vdd vss sampler_wells w={tap3_width}
 xwell4 w4p w4n c4p c4n vdd vss sampler_wells w={tap4_width}
 xwell5 w5p w5n c5p c5n vdd vss sampler_wells w={tap5_width}
 xwell6 w6p w6n c6p c6n vdd vss sampler_wells w={tap6_width}
-xwell7 w7p w7n c7p c7n vdd vss sampler_wells w={tap7_width}
 xwell8 w8p w8n c8p c8n vdd vss sampler_wells w={tap8_width}
 xwell9 w9p w9n c9p c9n vdd vss sampler_wells w={tap9_width}
 xwell10 w10p w10n c10p c10n vdd vss sampler_wells w={tap10_width}
@@ -68,8 +66,6 @@ xc5p t5p b5p sky130_fd_pr__cap_mim_m3_1 w={tap5_side} l={tap5_side}
 xc5n t5n b5n sky130_fd_pr__cap_mim_m3_1 w={tap5_side} l={tap5_side}
 xc6p t6p b6p sky130_fd_pr__cap_mim_m3_1 w={tap6_side} l={tap6_side}
 xc6n t6n b6n sky130_fd_pr__cap_mim_m3_1 w={tap6_side} l={tap6_side}
-xc7p t7p b7p sky130_fd_pr__cap_mim_m3_1 w={tap7_side} l={tap7_side}
-xc7n t7n b7n sky130_fd_pr__cap_mim_m3_1 w={tap7_side} l={tap7_side}
 xc8p t8p b8p sky130_fd_pr__cap_mim_m3_1 w={tap8_side} l={tap8_side}
 xc8n t8n b8n sky130_fd_pr__cap_mim_m3_1 w={tap8_side} l={tap8_side}
 xc9p t9p b9p sky130_fd_pr__cap_mim_m3_1 w={tap9_side} l={tap9_side}
@@ -100,8 +96,6 @@ xload5 t5p t5n b5p b5n g5p g5n c5p c5n m5p m5n k5p k5n vss tap_loads
 + cap={tap5_cap} w={tap5_width}
 xload6 t6p t6n b6p b6n g6p g6n c6p c6n m6p m6n k6p k6n vss tap_loads
 + cap={tap6_cap} w={tap6_width}
-xload7 t7p t7n b7p b7n g7p g7n c7p c7n m7p m7n k7p k7n vss tap_loads
-+ cap={tap7_cap} w={tap7_width}
 xload8 t8p t8n b8p b8n g8p g8n c8p c8n m8p m8n k8p k8n vss tap_loads
 + cap={tap8_cap} w={tap8_width}
 xload9 t9p t9n b9p b9n g9p g9n c9p c9n m9p m9n k9p k9n vss tap_loads
@@ -116,6 +110,10 @@ xload13 t13p t13n b13p b13n g13p g13n c13p c13n m13p m13n k13p k13n vss tap_load
 + cap={tap13_cap} w={tap13_width}
 xload14 t14p t14n b14p b14n g14p g14n c14p c14n m14p m14n k14p k14n vss tap_loads
 + cap={tap14_cap} w={tap14_width}
+
+* tap 7: the drawn core's top plate, fringe and wiring together, by which its mim is trimmed
+cw7p t7p vss {(core_fringe+core_wire)*1f}
+cw7n t7n vss {(core_fringe+core_wire)*1f}
 
 * output wiring
 cwoutp outp vss 20f

@@ -3,9 +3,8 @@
 * Every schematic tap carries the drawn core's extracted figures scaled by Ci/C7: 10.5 fF of
 * mim fringe from the tap node to its own bottom plate, 9.0 fF from the tap node to the rest,
 * and 8.5 fF from the bottom plate to the substrate and vss. Each mim is trimmed so that mim,
-* fringe and wiring make up Ci. Tap 7 of the channel is built as the other taps until the drawn
-* core enters it; the core schematic holds its mim alone (10.43 um, 223.9 fF), and the 19.5 fF
-* that its drawn top plate adds are the loads of a 243.2 fF tap. The
+* fringe and wiring make up Ci. Tap 7 is the core, whose schematic holds its mim alone (10.43
+* um, 223.9 fF), so the channel puts the 19.5 fF of the drawn top plate on its tap node. The
 * switch, dummy and output-switch junctions come with the devices and scale with the width,
 * except at the 0.42 um floor of taps 0 and 14.
 .param tap0_width=0.42 tap0_cap=19.2 tap0_side=2.82

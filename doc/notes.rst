@@ -730,3 +730,97 @@ In the tracking state the output of a ``.noise`` run on the top node alone carri
 mode of both plates and read 2.3 times (tap 0) and 1.7 times (tap 7) too high. The bench now
 takes v(top) less the held fraction of v(bottom), which is the charge that phase 15 delivers.
 The noise reads 57.1, 47.2 and 66.8 uV at tt, ss_cold and ff_hot (run M).
+
+Instants read between solver steps
+----------------------------------
+
+At ss_cold with mismatch the response bench of run N read the bottom-plate openings of taps 0,
+10 and 11 (sample 1) and 4, 10 and 11 (sample 2) all near 13.52 ns into their slots, 0.2 ns
+after the others, while the phase generator's routed offsets differ by 20 ps at most. With
+trtol 7 the solver may step up to the 1 ns tmax across an opening, and an instant read between
+two such points takes the error of the linear interpolation. The bench now holds a grid of
+breakpoints every 20 ps from 12.8 to 16.3 ns into each phase slot of the last frame, where it
+reads the instants; the grid costs about 2,250 time points of the run's record. On the same
+two samples at ss_cold (run O, signoff sim, schematic) every bottom-plate opening fell
+between 13.30 and 13.39 ns, and the figures became:
+
+==============================  ==============  ==============  =========
+figure, ss_cold, mismatch       run N, no grid  run O, grid     limit
+==============================  ==============  ==============  =========
+instant spread, rms (ps)        82.4 to 88.3    50.9 to 51.8    30
+instant spread, largest (ps)    171.2 to 182.8  136.3 to 155.9  100
+longest tT - tB (ns)            1.916 to 1.979  2.059 to 2.331  1.5
+attenuation (dB)                39.79 (s. 1)    39.73 to 39.77  38
+==============================  ==============  ==============  =========
+
+What remains is real: tap 7 (the core schematic, no boosted-net wiring, 280 fF of Cb) opens
+its top switch 0.92 ns after its bottom plate where the wired taps take 1.3 to 2.3 ns, so it
+samples 136 to 156 ps early, and mismatch moves single taps' tT - tB by up to 0.5 ns.
+
+Second attempt on the sampling instants
+---------------------------------------
+
+A turn-off deck (two samplers of 4 um and two of tap 0's 0.42 um, each with the wells, the
+tap-table loads and its mim pair, inputs 1.275 and 0.525 V, 10 ps steps; signoff sim, run O)
+split the wired taps' slow opening at ss_cold. tT - tB at 0.9 V for a 4 um sampler with 560 fF
+of Cb per unit:
+
+==========================================  ===========
+estimated loads on the sampler              tT - tB (ns)
+==========================================  ===========
+none                                        0.97
+gate, Cb top and shaping node only          1.15
+control wiring (10.4 fF) only               1.60
+all                                         1.67
+all, Cb 280 fF per unit                     1.41
+core schematic (none, 280 fF)               0.96
+==========================================  ===========
+
+The control wiring divides the 50 fF kick, so the control rises to within a threshold of the
+Cb top plate more slowly and the pass device and the return fight longer. Three changes, each
+at ss_cold and ff_hot on the same deck (tT - tB at 1.275 / 0.525 V; order is the top gate
+through the input plus 0.8 V after the bottom-plate gate through 0.5 V):
+
+=============================================  ==============  ===========  ============
+change on the wired 4 um sampler               ss_cold (ns)    ff_hot order  ctl - body,
+                                                               (ns)          ff_hot (V)
+=============================================  ==============  ===========  ============
+none (kick 50 fF, hold 1 um)                   1.57 / 1.81     0.80 / 0.92  1.958
+kick 90 fF                                     1.29 / 1.35     0.66 / 0.71  2.060
+kick 120 fF                                    1.26 / 1.29     0.64 / 0.68  2.111
+hold device 2 um                               1.46 / 1.58     0.79 / 0.86  1.958
+hold 2 um, bottom-plate nor pull-up 0.5 um     0.95 / 1.07     0.51 / 0.58  1.961
+same, tap 0 (0.42 um)                          0.87 / 0.93     0.40 / 0.44  2.003
+=============================================  ==============  ===========  ============
+
+A larger kick pushes the control further past the Cb plate at ff_hot (2.06 V and more across
+the return device), so it was not taken. The longer hold device lets the kick win sooner, and a
+longer series pull-up in the bottom-plate nor opens the bottom plate later without touching the
+closing edge, by 0.5 ns at ss_cold and 0.27 ns at ff_hot, which moves the open delay where the
+order has room: 0.4 ns is left at ff_hot on tap 0 against 300 ps. Taken together with tap 7
+built in the channel as the other taps (its wells, loads and 560 fF of Cb), and the core cell
+keeping its drawn sizes, the change read at the boost bench (run O): sampling order 462.9 ps at
+ff_hot (the core, unchanged), tap 0 boost 0.817 to 0.885 and settled 0.9983 at ss_cold. It was
+not run in the channel: the response, function, stress and power benches with it had not been
+run when the session's time ran out, so the channel keeps the first attempt's circuit and the
+three rows stay open with the figures above.
+
+Model opening before the phase rise
+-----------------------------------
+
+With the planted fault that ties every Cb's bottom plate to vss, the model's fit at ss_cold
+gave delays of -0.17 to -1.24 us (the switches do not track, so the fit has no meaning) and
+the model carried the taps back along their last slope over that span; its output grew to -inf
+within a few frames and the model bench stopped without a figure, so the fault was not
+caught. The model now opens no switch before its phase rose; with the fault the model bench
+reads imd3 12.8 dB and model agreement 4.9 dB at ss_cold (signoff sim on a patched copy, run
+O), and the unfaulted model is unchanged, since its delays lie within a nanosecond.
+
+Extracted core at ss_cold
+-------------------------
+
+The core configuration's bench with the extracted core and mismatch (run O) read 81.7 to
+93.1 dB at tt and 79.9 to 88.3 dB at ff_hot, and at ss_cold its top gate still stood 0.86 to
+0.98 V above the tap node when the plates were grounded 4 ns after the phase fell, so the post
+script gives no figure there: the drawn core, with 280 fF of Cb and its drawn control wiring,
+turns off later than the read. It stays open until the core is redrawn against its wiring.

@@ -154,7 +154,7 @@ def test_weights_reject():
 
 # sampling instants
 
-TAP_JUNCTIONS = 2.05 * np.array(measure.TAP_WIDTHS_UM)
+TAP_JUNCTIONS = np.where(np.arange(15) == 7, 8.25, 2.05 * np.array(measure.TAP_WIDTHS_UM))
 
 
 def fraction(cap, top, bottom):
@@ -171,7 +171,7 @@ def test_tap_parasitics_known_answer():
     assert plates[0] == pytest.approx(18.4895, abs=1e-4)
     assert top[0] == pytest.approx(1.5715, abs=1e-4)
     assert bottom[0] == pytest.approx(2.3091, abs=1e-4)
-    assert (plates[7], top[7], bottom[7]) == pytest.approx((234.2, 17.2, 24.1))
+    assert (plates[7], top[7], bottom[7]) == pytest.approx((223.7, 27.75, 15.6))
     np.testing.assert_allclose(plates + top - TAP_JUNCTIONS, CAPS, rtol=1e-12)
     for values in (plates, top, bottom):
         np.testing.assert_allclose(values, values[::-1])
@@ -182,6 +182,7 @@ def test_tap_parasitics_follow_the_tap_table():
     raw = spice_params(ROOT / "circuit" / "taps.sp")
     assert measure.TOP_WIRE_FF == float(raw["core_wire"])
     assert measure.BOTTOM_WIRE_FF == float(raw["core_bottom"])
+    assert measure.CORE_TOP_WIRE_FF == pytest.approx(float(raw["core_fringe"]) + float(raw["core_wire"]))
 
 
 def test_late_fraction_known_answer():
@@ -191,7 +192,7 @@ def test_late_fraction_known_answer():
     assert measure.late_fraction(100.0, 10.0, 1e12) == pytest.approx(1.0, abs=1e-6)
 
     fractions = measure.tap_late_fractions()
-    assert fractions[7] == pytest.approx(fraction(234.2, 17.2, 24.1), rel=1e-12)
+    assert fractions[7] == pytest.approx(0.1684, abs=1e-4)
     assert fractions[4] == pytest.approx(tap4_fraction(), rel=1e-12)
     assert fractions[0] == pytest.approx(0.1807, abs=1e-4)
     np.testing.assert_allclose(fractions, fractions[::-1])
@@ -741,15 +742,15 @@ def test_tap_table():
     for width, cap, side in table:
         assert mim_ff(side) + drawn * cap / 243.2 == pytest.approx(cap, abs=0.3)
 
-    # the core schematic holds the trimmed mim alone; the channel builds tap 7 as the other
-    # taps, with the estimated loads of a 243.2 fF tap
+    # tap 7 is the core: its schematic holds the trimmed mim alone and the channel puts the
+    # drawn top plate on its tap node
     text = (ROOT / "circuit" / "core.sp").read_text()
     assert re.search(r"(?m)^\+ .* sampler w=4( |$)", text)
     sides = {float(value) for value in re.findall(r"(?m)^xc7[pn] .* w=([\d.]+) l=\1$", text)}
     assert sides == {table[7][2]}
-    channel = (ROOT / "circuit" / "channel.sp").read_text()
-    assert re.search(r"(?m)^xload7 t7p t7n .*\n\+ cap=\{tap7_cap\} w=\{tap7_width\}$", channel)
-    assert not re.search(r"(?m)^cw7", channel)
+    wires = re.findall(r"(?m)^cw7[pn] t7[pn] vss \{\(core_fringe\+core_wire\)\*1f\}$",
+                       (ROOT / "circuit" / "channel.sp").read_text())
+    assert len(wires) == 2
 
 
 def test_tap_table_refuses_a_wrong_trim():

@@ -108,11 +108,19 @@ Runs:
 - N: `.ci/run` on a clean clone with an empty HOME, started on revision df588c3 (before the
   model's tolerance off tt, the side-by-side configurations and the last documents); its
   response runs with mismatch are quoted in `signoff/pending`, and it had not ended when
-  this revision was committed.
+  this revision was committed. The same revisions then ran in CI on landing for 6383 s and
+  failed on two items that now stand in `signoff/pending` or are mended: the extracted core's
+  core_sfdr at ss_cold and the Cb fault's model run at ss_cold (design notes).
 - M: `signoff sim` of single benches on the working revisions of 2026-12-24 with bottom-plate
   sampling: channel at tt, response at tt and ss_cold, core, boost and model at every corner,
   noise at every corner, `make crossings`, `make tap-breakdown` at tt, and `signoff run
   signoff/core.toml` (design notes). Mismatch samples were run only where the row says so.
+- O: `signoff sim` of single benches on the working revisions of 2026-12-24: the response
+  bench with its 20 ps grid at ss_cold on two mismatch samples, turn-off decks of single
+  samplers at tt, ss_cold and ff_hot, the boost bench at every corner, the core configuration's
+  core bench with mismatch, and the model at ss_cold on a copy with the Cb fault (design
+  notes). `.ci/run` was not run on this revision: a run started on a clean clone was stopped
+  after a minute for lack of time in the session.
 
 `make channel` runs the whole channel at tt and prints nothing until the run ends, about
 46 minutes later on this machine beside four other simulations. `make tap-breakdown`, `make crossings`, `make
