@@ -809,12 +809,14 @@ Model opening before the phase rise
 -----------------------------------
 
 With the planted fault that ties every Cb's bottom plate to vss, the model's fit at ss_cold
-gave delays of -0.17 to -1.24 us (the switches do not track, so the fit has no meaning) and
-the model carried the taps back along their last slope over that span; its output grew to -inf
-within a few frames and the model bench stopped without a figure, so the fault was not
-caught. The model now opens no switch before its phase rose; with the fault the model bench
-reads imd3 12.8 dB and model agreement 4.9 dB at ss_cold (signoff sim on a patched copy, run
-O), and the unfaulted model is unchanged, since its delays lie within a nanosecond.
+gave delays from -1.24 us to +30.6 us (the switches do not track, so the fit has no meaning),
+and the model carried the taps along their last slope over that span; its output grew to
+-inf or nan within a few frames and the model bench stopped without a figure, so the fault
+was not caught. The model now opens no switch before its phase rose and none later than one
+25 ns slot after its phase fell. The unfaulted model's delays lie within a nanosecond, where
+neither bound acts. With the fault, on a patched copy (signoff sim, run O), the model bench
+reads imd3 8.7 dB and model agreement 4.9 dB at ss_cold, where it gave no figure before,
+and imd3 55.4 dB at ff_hot (with the earlier bound alone).
 
 Extracted core at ss_cold
 -------------------------

@@ -25,6 +25,9 @@ module channel_model #(
 );
 
     localparam int TAPS = 15;
+    // latest opening after the phase falls that the model carries a tap to: one 25 ns phase
+    // slot, after which the next phase is under way and the tap is due to be shared
+    localparam real LATEST_S = 25e-9;
 
     real vcm, rsource, cadc, cout;
     real cap [0:1][0:TAPS-1];
@@ -213,8 +216,10 @@ module channel_model #(
                 v = vtap[s][i] - vcm;
                 span = ($realtime - tlast[i]) * 1e-9 + delay_at(s, i, v);
                 // no switch opens before its phase rose: a fitted delay reaching further back
-                // would carry the tap past the start of its tracking
+                // would carry the tap past the start of its tracking; nor later than a slot
                 if (span < (trise[i] - tlast[i]) * 1e-9) span = (trise[i] - tlast[i]) * 1e-9;
+                if (span > ($realtime - tlast[i]) * 1e-9 + LATEST_S)
+                    span = ($realtime - tlast[i]) * 1e-9 + LATEST_S;
                 vtap[s][i] = held(s, i, carried(s, i, span));
             end
             tracking = 0;

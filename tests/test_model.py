@@ -242,6 +242,19 @@ def test_model_opening_before_the_phase_rise_is_held_at_the_rise(tmp_path):
 
 
 @needs_icarus
+def test_model_opening_later_than_a_slot_is_held_a_slot_after_the_fall(tmp_path):
+    # delays of 30 and 60 us both reach past the 25 ns slot; the tap is then carried 25 ns
+    # past its phase's fall in both, later than the ideal tap, and stays finite
+    late = samples(simulate(tmp_path, "model_single_tb", params_with(tmp_path / "late.txt", t0=3e-5)), 128)
+    later = samples(simulate(tmp_path, "model_single_tb",
+                             params_with(tmp_path / "later.txt", t0=6e-5)), 128)
+    assert np.all(np.isfinite(late))
+    np.testing.assert_allclose(late, later, atol=1e-9)
+    ideal = samples(simulate(tmp_path, "model_single_tb", params_with(tmp_path / "ideal.txt")), 128)
+    assert np.max(np.abs(late - ideal)) > 0.01
+
+
+@needs_icarus
 def test_model_two_tone_imd3_of_a_cubic(tmp_path):
     p3 = 0.05
     amplitude = 0.15
