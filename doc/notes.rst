@@ -805,8 +805,8 @@ not run in the channel: the response, function, stress and power benches with it
 run when the session's time ran out, so the channel keeps the first attempt's circuit and the
 three rows stay open with the figures above.
 
-Model opening before the phase rise
------------------------------------
+Model openings outside the phase slot
+-------------------------------------
 
 With the planted fault that ties every Cb's bottom plate to vss, the model's fit at ss_cold
 gave delays from -1.24 us to +30.6 us (the switches do not track, so the fit has no meaning),
