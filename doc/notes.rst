@@ -814,7 +814,8 @@ and the model carried the taps along their last slope over that span; its output
 -inf or nan within a few frames and the model bench stopped without a figure, so the fault
 was not caught. The model now opens no switch before its phase rose and none later than one
 25 ns slot after its phase fell. The unfaulted model's delays lie within a nanosecond, where
-neither bound acts. With the fault, on a patched copy (signoff sim, run O), the model bench
+neither bound acts: at tt the model bench still reads imd3 92.245 dB and agreement 0.454 dB
+(run O). With the fault, on a patched copy (signoff sim, run O), the model bench
 reads imd3 8.7 dB and model agreement 4.9 dB at ss_cold, where it gave no figure before,
 and imd3 55.4 dB at ff_hot (with the earlier bound alone).
 
