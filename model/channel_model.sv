@@ -211,15 +211,15 @@ module channel_model #(
         // carried on from its last step with that step's input slope. Reading the input again
         // here would take a slope over a part step and tie the result to the input's update grid.
         always @(negedge ph[i]) if (tracking) begin
-            real v, span;
+            real v, since, span;
+            // no switch opens before its phase rose, where its tracking began, nor later than
+            // a slot after its fall; a fitted delay outside that is held at the bound
+            since = ($realtime - tlast[i]) * 1e-9;
             for (int s = 0; s < 2; s++) begin
                 v = vtap[s][i] - vcm;
-                span = ($realtime - tlast[i]) * 1e-9 + delay_at(s, i, v);
-                // no switch opens before its phase rose: a fitted delay reaching further back
-                // would carry the tap past the start of its tracking; nor later than a slot
+                span = since + delay_at(s, i, v);
                 if (span < (trise[i] - tlast[i]) * 1e-9) span = (trise[i] - tlast[i]) * 1e-9;
-                if (span > ($realtime - tlast[i]) * 1e-9 + LATEST_S)
-                    span = ($realtime - tlast[i]) * 1e-9 + LATEST_S;
+                if (span > since + LATEST_S) span = since + LATEST_S;
                 vtap[s][i] = held(s, i, carried(s, i, span));
             end
             tracking = 0;

@@ -229,29 +229,17 @@ def test_model_sampling_delay_moves_the_phase(tmp_path):
 
 
 @needs_icarus
-def test_model_opening_before_the_phase_rise_is_held_at_the_rise(tmp_path):
-    # delays of -1 and -2 us both point far before the phase rose; the tap then holds its
-    # value at the rise in both, a phase earlier than the ideal tap, and stays finite
-    early = samples(simulate(tmp_path, "model_single_tb", params_with(tmp_path / "early.txt", t0=-1e-6)), 128)
-    rise = samples(simulate(tmp_path, "model_single_tb",
-                            params_with(tmp_path / "rise.txt", t0=-2e-6)), 128)
-    assert np.all(np.isfinite(early))
-    np.testing.assert_allclose(early, rise, atol=1e-9)
+@pytest.mark.parametrize("delays", [(-1e-6, -2e-6), (3e-5, 6e-5)], ids=["before_rise", "after_slot"])
+def test_model_opening_outside_the_slot_is_bounded(tmp_path, delays):
+    # both delays of a pair reach past a bound (the phase's rise, or one 25 ns slot after its
+    # fall); the tap is then held at that bound in both, unlike the ideal tap, and stays finite
+    first, second = (samples(simulate(tmp_path, "model_single_tb",
+                                      params_with(tmp_path / f"t0_{index}.txt", t0=delay)), 128)
+                     for index, delay in enumerate(delays))
+    assert np.all(np.isfinite(first))
+    np.testing.assert_allclose(first, second, atol=1e-9)
     ideal = samples(simulate(tmp_path, "model_single_tb", params_with(tmp_path / "ideal.txt")), 128)
-    assert np.max(np.abs(early - ideal)) > 0.01
-
-
-@needs_icarus
-def test_model_opening_later_than_a_slot_is_held_a_slot_after_the_fall(tmp_path):
-    # delays of 30 and 60 us both reach past the 25 ns slot; the tap is then carried 25 ns
-    # past its phase's fall in both, later than the ideal tap, and stays finite
-    late = samples(simulate(tmp_path, "model_single_tb", params_with(tmp_path / "late.txt", t0=3e-5)), 128)
-    later = samples(simulate(tmp_path, "model_single_tb",
-                             params_with(tmp_path / "later.txt", t0=6e-5)), 128)
-    assert np.all(np.isfinite(late))
-    np.testing.assert_allclose(late, later, atol=1e-9)
-    ideal = samples(simulate(tmp_path, "model_single_tb", params_with(tmp_path / "ideal.txt")), 128)
-    assert np.max(np.abs(late - ideal)) > 0.01
+    assert np.max(np.abs(first - ideal)) > 0.01
 
 
 @needs_icarus

@@ -51,7 +51,7 @@ under ngspice. Each figure names its run, listed below the table. The datasheet
 | function_typical | channel SFDR 80.4 dB | at least 62 dB | tt | schematic | M |
 | function | 80.4 dB (tt); ss_cold and ff_hot in CI only | at least 60 dB | all | schematic | M |
 | core_sfdr (channel) | 81.8 dB (tt, reltol 1e-4), 86.4 dB (ss_cold), 90.6 dB (ff_hot) without mismatch; 101.2 dB at tt at reltol 1e-5 | at least 62 dB | all | schematic | M |
-| core_sfdr (drawn core) | 86.8 / 93.3 / 87.9 dB (tt), 80.0 / 80.6 / 82.0 dB (ss_cold), 82.6 / 103.7 / 84.4 dB (ff_hot), three mismatch samples, reltol 1e-4 | at least 62 dB | all | extracted | M |
+| core_sfdr (drawn core) | 81.7 to 93.1 dB (tt), 79.9 to 88.3 dB (ff_hot), three mismatch samples, reltol 1e-5; no figure at ss_cold, where the top gate still stands 0.86 to 0.98 V above the tap when the plates are grounded; missed | at least 62 dB | all | extracted | O |
 | core_sfdr_stretch | 101.2 dB at reltol 1e-5 | at least 70 dB (stretch) | tt | schematic | M |
 | attenuation | 42.59 dB (tt), 41.57 dB (ss_cold), without mismatch | at least 38 dB | all, 3 mismatch samples | schematic | M |
 | bandwidth | +0.065% against 1.7217 MHz | within 5% | tt | schematic | M |
@@ -64,8 +64,8 @@ under ngspice. Each figure names its run, listed below the table. The datasheet
 | flow_setup, flow_hold, flow_route | 5.724 ns, 0.164 ns, 0 violations | at least 0, at least 0, 0 | ss and ff libraries, 5% derate | routed | K |
 | boost rows (own) | core 0.85 to 0.92, tap 0 0.827 to 0.888; pass within 1.54 ns; 99.8% settled at mid-phase or better | 0.8 to 0.95, 2 ns, 1% | all | schematic | M |
 | sampling_order (own) | 556 ps (tt), 755 ps (ss_cold), 462 ps (ff_hot) | at least 300 ps | all | schematic | M |
-| instant_spread, instant_spread_max (own) | 23.6 and 62.4 ps (tt), 43.9 and 131.5 ps (ss_cold), missed | at most 30 and 100 ps | all, 3 mismatch samples | schematic | M |
-| open_delay (own) | 1.21 ns (tt), 1.83 ns (ss_cold), missed | at most 1.5 ns | all, 3 mismatch samples | schematic | M |
+| instant_spread, instant_spread_max (own) | 23.6 and 62.4 ps (tt, no mismatch, M); 50.9 to 51.8 and 136.3 to 155.9 ps (ss_cold, two mismatch samples, 20 ps grid, O); missed | at most 30 and 100 ps | all, 3 mismatch samples | schematic | M, O |
+| open_delay (own) | 1.21 ns (tt, no mismatch, M); 2.059 to 2.331 ns (ss_cold, two mismatch samples, 20 ps grid, O); missed | at most 1.5 ns | all, 3 mismatch samples | schematic | M, O |
 
 The output common mode, which the ADC must accept, is 0.746 V at tt (run M). It sits below
 the 0.9 V input common mode because each output bootstrap's bottom-plate net is charged from
