@@ -57,13 +57,22 @@ channel: all
 	signoff sim signoff/channel.toml channel --corner tt
 
 # The configurations run side by side, so the drawn core's short runs fill the cores that the
-# channel's long whole-channel runs leave idle; each log is printed when its run ends.
+# channel's long whole-channel runs leave idle; each log is printed when its run ends. signoff
+# gives each planted fault the configuration's cores divided by the number of faults, and the
+# faults run only after every bench has ended, so the channel takes two cores more than the
+# machine has (two for each of its five faults on eight cores, where one ran a fault's nine core
+# runs in turn), and the drawn core, whose benches are short, two
+NPROC := $(shell nproc)
+JOBS_channel := $(shell expr $(NPROC) + 2)
+JOBS_core := 2
+
 check: all test
 	@mkdir -p build/check; \
 	for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    name=$$(basename $$config .toml); \
-	    { signoff run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status; } & \
+	    case $$name in channel) jobs=$(JOBS_channel) ;; core) jobs=$(JOBS_core) ;; *) jobs=$(NPROC) ;; esac; \
+	    { signoff run $$config -j $$jobs > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status; } & \
 	done; \
 	wait; \
 	status=0; \

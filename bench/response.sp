@@ -47,10 +47,13 @@ rsn sn inn 1k
 
 * time grid of the last frame: trtol 7 lets the solver step up to tmax (1 ns) across an
 * opening, and an instant read between two such points moved by up to 0.22 ns at ss_cold (run
-* N read 85.6 ps rms on mismatch sample 1, run O 51.8 ps with this grid). The grid's corners
-* every 20 ps, from 12.8 to 16.3 ns into each 25 ns phase slot of the last frame, are
-* breakpoints that hold every step there to 20 ps
-vgrid grid vss pwl(0p 0 20p 0.1 40p 0 60p 0.1 80p 0 100p 0.1 120p 0 140p 0.1 160p 0 180p 0.1 200p 0 220p 0.1 240p 0 260p 0.1 280p 0 300p 0.1 320p 0 340p 0.1 360p 0 380p 0.1 400p 0 420p 0.1 440p 0 460p 0.1 480p 0 500p 0.1 520p 0 540p 0.1 560p 0 580p 0.1 600p 0 620p 0.1 640p 0 660p 0.1 680p 0 700p 0.1 720p 0 740p 0.1 760p 0 780p 0.1 800p 0 820p 0.1 840p 0 860p 0.1 880p 0 900p 0.1 920p 0 940p 0.1 960p 0 980p 0.1 1000p 0 1020p 0.1 1040p 0 1060p 0.1 1080p 0 1100p 0.1 1120p 0 1140p 0.1 1160p 0 1180p 0.1 1200p 0 1220p 0.1 1240p 0 1260p 0.1 1280p 0 1300p 0.1 1320p 0 1340p 0.1 1360p 0 1380p 0.1 1400p 0 1420p 0.1 1440p 0 1460p 0.1 1480p 0 1500p 0.1 1520p 0 1540p 0.1 1560p 0 1580p 0.1 1600p 0 1620p 0.1 1640p 0 1660p 0.1 1680p 0 1700p 0.1 1720p 0 1740p 0.1 1760p 0 1780p 0.1 1800p 0 1820p 0.1 1840p 0 1860p 0.1 1880p 0 1900p 0.1 1920p 0 1940p 0.1 1960p 0 1980p 0.1 2000p 0 2020p 0.1 2040p 0 2060p 0.1 2080p 0 2100p 0.1 2120p 0 2140p 0.1 2160p 0 2180p 0.1 2200p 0 2220p 0.1 2240p 0 2260p 0.1 2280p 0 2300p 0.1 2320p 0 2340p 0.1 2360p 0 2380p 0.1 2400p 0 2420p 0.1 2440p 0 2460p 0.1 2480p 0 2500p 0.1 2520p 0 2540p 0.1 2560p 0 2580p 0.1 2600p 0 2620p 0.1 2640p 0 2660p 0.1 2680p 0 2700p 0.1 2720p 0 2740p 0.1 2760p 0 2780p 0.1 2800p 0 2820p 0.1 2840p 0 2860p 0.1 2880p 0 2900p 0.1 2920p 0 2940p 0.1 2960p 0 2980p 0.1 3000p 0 3020p 0.1 3040p 0 3060p 0.1 3080p 0 3100p 0.1 3120p 0 3140p 0.1 3160p 0 3180p 0.1 3200p 0 3220p 0.1 3240p 0 3260p 0.1 3280p 0 3300p 0.1 3320p 0 3340p 0.1 3360p 0 3380p 0.1 3400p 0 3420p 0.1 3440p 0 3460p 0.1 3480p 0 3500p 0.1 25n 0) td=6.1378u r=0
+* N read 85.6 ps rms on mismatch sample 1, run O 51.8 ps with a 20 ps grid). The grid's corners
+* every 50 ps, from 12.8 to 16.3 ns into each 25 ns phase slot of the last frame, are
+* breakpoints that hold every step there below 50 ps. After each breakpoint the solver
+* restarts from a tenth of the gap to the next, so the grid's pitch sets its cost: read on the
+* first frame at ss_cold, the 20 ps grid took 14,663 steps to 0.55 us and the 50 ps grid 6,756,
+* and every opening of the two lay within 3 ps of each other
+vgrid grid vss pwl(0p 0 50p 0.1 100p 0 150p 0.1 200p 0 250p 0.1 300p 0 350p 0.1 400p 0 450p 0.1 500p 0 550p 0.1 600p 0 650p 0.1 700p 0 750p 0.1 800p 0 850p 0.1 900p 0 950p 0.1 1000p 0 1050p 0.1 1100p 0 1150p 0.1 1200p 0 1250p 0.1 1300p 0 1350p 0.1 1400p 0 1450p 0.1 1500p 0 1550p 0.1 1600p 0 1650p 0.1 1700p 0 1750p 0.1 1800p 0 1850p 0.1 1900p 0 1950p 0.1 2000p 0 2050p 0.1 2100p 0 2150p 0.1 2200p 0 2250p 0.1 2300p 0 2350p 0.1 2400p 0 2450p 0.1 2500p 0 2550p 0.1 2600p 0 2650p 0.1 2700p 0 2750p 0.1 2800p 0 2850p 0.1 2900p 0 2950p 0.1 3000p 0 3050p 0.1 3100p 0 3150p 0.1 3200p 0 3250p 0.1 3300p 0 3350p 0.1 3400p 0 3450p 0.1 3500p 0 25n 0) td=6.1378u r=0
 rgrid grid vss 1k
 
 .control

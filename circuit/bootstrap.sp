@@ -2,7 +2,7 @@
 
 * cc = 50 fF: a larger kick helps ff_hot and overshoots the control at ss_cold, a smaller one
 * is divided down by the drawn control wiring (swept 40 to 100 fF with the layout)
-.subckt bootstrap ref gate body top mid ctl phi phib vdd vss k=1 cb=280 cc=50 lr=20
+.subckt bootstrap ref gate body top mid ctl phi phib vdd vss k=1 cb=280 cc=50 lr=20 hl=1
 
 * local inverter: the turn-off kick follows phi, not phib, to set the sampling instant; its
 * 2 um pull-down lets the kick fall slowly at turn-on, so ctl never goes below the plate
@@ -39,9 +39,11 @@ xgdis gmid late low vss sky130_fd_pr__nfet_01v8 w={max(0.42,0.5*k)} l=0.15 ad={0
 xbp ctlb gate top top sky130_fd_pr__pfet_01v8 w={max(0.42,0.42*k)} l=0.15 ad={0.29*max(0.42,0.42*k)} as={0.29*max(0.42,0.42*k)} pd={2*max(0.42,0.42*k)+0.58} ps={2*max(0.42,0.42*k)+0.58}
 xbn ctlb gate body body sky130_fd_pr__nfet_01v8 w={max(0.42,0.42*k)} l=0.5 ad={0.29*max(0.42,0.42*k)} as={0.29*max(0.42,0.42*k)} pd={2*max(0.42,0.42*k)+0.58} ps={2*max(0.42,0.42*k)+0.58}
 
-* pass control: latched by the gate, set at turn-on through a cascode, kicked up at turn-off
+* pass control: latched by the gate, set at turn-on through a cascode, kicked up at turn-off;
+* the hold device's length hl sets how hard it resists the kick: 2 um in the taps, whose
+* control carries about 10 fF of wiring, shortens the cold turn-off by 0.1 to 0.2 ns
 xctlu ctl gate top top sky130_fd_pr__pfet_01v8 w={max(0.42,0.42*k)} l=0.15 ad={0.29*max(0.42,0.42*k)} as={0.29*max(0.42,0.42*k)} pd={2*max(0.42,0.42*k)+0.58} ps={2*max(0.42,0.42*k)+0.58}
-xctlg ctl gate body body sky130_fd_pr__nfet_01v8 w={max(0.42,0.42*k)} l=1 ad={0.29*max(0.42,0.42*k)} as={0.29*max(0.42,0.42*k)} pd={2*max(0.42,0.42*k)+0.58} ps={2*max(0.42,0.42*k)+0.58}
+xctlg ctl gate body body sky130_fd_pr__nfet_01v8 w={max(0.42,0.42*k)} l={hl} ad={0.29*max(0.42,0.42*k)} as={0.29*max(0.42,0.42*k)} pd={2*max(0.42,0.42*k)+0.58} ps={2*max(0.42,0.42*k)+0.58}
 
 xcs ctl vdd set body sky130_fd_pr__nfet_01v8 w={max(0.42,2*k)} l=0.15 ad={0.29*max(0.42,2*k)} as={0.29*max(0.42,2*k)} pd={2*max(0.42,2*k)+0.58} ps={2*max(0.42,2*k)+0.58}
 xctln set phi body body sky130_fd_pr__nfet_01v8 w={max(0.42,2*k)} l=0.15 ad={0.29*max(0.42,2*k)} as={0.29*max(0.42,2*k)} pd={2*max(0.42,2*k)+0.58} ps={2*max(0.42,2*k)+0.58}

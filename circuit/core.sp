@@ -1,12 +1,14 @@
 * tap 7 sampler with its capacitor pair
 
-* the drawn Cb of 280 fF: the core schematic carries no wiring, so half the taps' unit Cb gives
-* it the boost of a wired tap
+* the core as drawn: 280 fF of Cb, since the core schematic carries no wiring and half the
+* taps' unit Cb gives it the boost of a wired tap; the 1 um control hold and the short
+* bottom-plate nor pull-up, since its unwired turn-off is fast and the taps' later opening
+* would leave its sampling order under 300 ps at ff_hot
 
 .subckt core inp inn topp topn ph share vdd vss
 
 xsamp inp inn topp topn botp botn ph share vdd vss gatep gaten cbp cbn midp midn ctlp ctln
-+ bodyp bodyn sampler w=4 cbunit=280
++ bodyp bodyn sampler w=4 cbunit=280 hl=1 bgl=0.15
 
 * c7 of 10.43 um (223.9 fF): with the 19.5 fF of the drawn top plate (10.5 fF of fringe to
 * its own bottom plate, 9.0 fF to the rest) it holds the 243.2 fF of the tap table
