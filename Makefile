@@ -58,12 +58,14 @@ channel: all
 
 # The configurations run side by side, so the drawn core's short runs fill the cores that the
 # channel's long whole-channel runs leave idle; each log is printed when its run ends. signoff
-# gives each planted fault the configuration's cores divided by the number of faults, and the
-# faults run only after every bench has ended, so the channel takes two cores more than the
-# machine has (two for each of its five faults on eight cores, where one ran a fault's nine core
-# runs in turn), and the drawn core, whose benches are short, two
+# runs a configuration's rows in the specification's order, so the ten response runs would
+# take every core before the channel and stress runs start, and it gives each planted fault
+# the configuration's cores divided by the number of faults once every bench has ended. The
+# channel therefore takes five cores more than the machine has, so that its channel and stress
+# runs start beside the response runs and each of its five faults gets two cores, and the drawn
+# core, whose benches are short, takes two
 NPROC := $(shell nproc)
-JOBS_channel := $(shell expr $(NPROC) + 2)
+JOBS_channel := $(shell expr $(NPROC) + 5)
 JOBS_core := 2
 
 check: all test

@@ -45,7 +45,7 @@ esn sn cm step vss -1
 rsp sp inp 1k
 rsn sn inn 1k
 
-* time grid of the last frame: trtol 7 lets the solver step up to tmax (1 ns) across an
+* time grid of the last frame: with trtol 7 the solver stepped up to its 1 ns tmax across an
 * opening, and an instant read between two such points moved by up to 0.22 ns at ss_cold (run
 * N read 85.6 ps rms on mismatch sample 1, run O 51.8 ps with a 20 ps grid). The grid's corners
 * every 50 ps, from 12.8 to 16.3 ns into each 25 ns phase slot of the last frame, are
@@ -71,7 +71,10 @@ save v(xdut.xtap10.bg) v(xdut.xtap11.bg) v(xdut.xtap12.bg) v(xdut.xtap13.bg) v(x
 * trtol 7 in place of the 1 that the generator's XSPICE devices force halves the run time; at
 * tt without mismatch it read 41.99 dB of attenuation where trtol 1 read 42.59 dB
 set xtrtol=7
-tran 50p 6.6u 0 1n
+* a step limit of 4 ns in place of 1 ns took 11% fewer steps over the first microsecond at tt
+* and moved frame 1's output by 0.01% (3.9272 against 3.9276 mV, run P); the openings are read
+* on the grid
+tran 50p 6.6u 0 4n
 let vout = v(outp) - v(outn)
 let half = mean(v(vdd))/2
 

@@ -1,9 +1,9 @@
 * tap 7 sampler with its capacitor pair
 
 * the core as drawn: 280 fF of Cb, since the core schematic carries no wiring and half the
-* taps' unit Cb gives it the boost of a wired tap; the 1 um control hold and the short
-* bottom-plate nor pull-up, since its unwired turn-off is fast and the taps' later opening
-* would leave its sampling order under 300 ps at ff_hot
+* taps' unit Cb gives it the boost of a wired tap, with the drawn 1 um control hold and 0.15 um
+* bottom-plate nor pull-up; the taps' 2 um and 0.4 um are not drawn yet, so in the channel the
+* core's bottom plate opens 0.15 to 0.35 ns before the taps' and tap 7 samples early
 
 .subckt core inp inn topp topn ph share vdd vss
 

@@ -22,8 +22,8 @@ xdumn topn vss inp vss sky130_fd_pr__nfet_01v8 w={w} l=0.15 ad={0.29*w} as={0.29
 
 * bottom-plate gate: on in the tap's phase and while the outputs share. The nor's series
 * pull-up, bgl long (0.4 um), delays the opening by about 0.4 ns at ss_cold and 0.2 ns at
-* ff_hot, so the top switch opens within 1.1 ns of the bottom plate at ss_cold and still at
-* least 0.4 ns after it at ff_hot; the closing at the phase start is on the short pull-downs
+* ff_hot, so in the channel the top switch opens within 1.4 ns of the bottom plate at ss_cold
+* and still 0.5 ns after it at ff_hot, with mismatch; the closing is on the short pull-downs
 xbg1p bgs ph vdd vdd sky130_fd_pr__pfet_01v8 w={max(0.84,1.6*w/4)} l={bgl} ad={0.29*max(0.84,1.6*w/4)} as={0.29*max(0.84,1.6*w/4)} pd={2*max(0.84,1.6*w/4)+0.58} ps={2*max(0.84,1.6*w/4)+0.58}
 xbg2p bgb share bgs vdd sky130_fd_pr__pfet_01v8 w={max(0.84,1.6*w/4)} l={bgl} ad={0.29*max(0.84,1.6*w/4)} as={0.29*max(0.84,1.6*w/4)} pd={2*max(0.84,1.6*w/4)+0.58} ps={2*max(0.84,1.6*w/4)+0.58}
 xbg1n bgb ph vss vss sky130_fd_pr__nfet_01v8 w={max(0.42,0.4*w/4)} l=0.15 ad={0.29*max(0.42,0.4*w/4)} as={0.29*max(0.42,0.4*w/4)} pd={2*max(0.42,0.4*w/4)+0.58} ps={2*max(0.42,0.4*w/4)+0.58}

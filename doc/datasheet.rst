@@ -87,8 +87,8 @@ Performance
 -----------
 
 Every row of the specification, with its figure, the corners it covers and the run that made
-it. Run M is the set of single-bench runs of this revision and run K the earlier CI run, both
-described in the README. Schematic means transistors with kit models, junction areas and
+it. Run Q is a run of `make check` on this circuit (the response bench then stepped at most
+1 ns outside its grid), run O and M sets of single-bench runs, all described in the README. Schematic means transistors with kit models, junction areas and
 estimated wire loads, with the phase generator running in Icarus.
 
 .. list-table::
@@ -101,97 +101,103 @@ estimated wire loads, with the phase generator running in Icarus.
      - source
      - run
    * - channel SFDR (function, function_typical)
-     - 80.4 dB (tt); ss_cold and ff_hot not run on this revision outside CI
+     - 82.2 dB (tt), 81.1 dB (ss_cold), 71.4 dB (ff_hot)
      - at least 60 dB, 62 dB at tt
      - all
      - schematic
-     - M
+     - Q
    * - core SFDR, drawn core
-     - 86.8 / 93.3 / 87.9 dB (tt), 80.0 / 80.6 / 82.0 dB (ss_cold), 82.6 / 103.7 / 84.4 dB (ff_hot), three mismatch samples at reltol 1e-4
+     - 81.7 to 93.1 dB (tt), 79.9 to 88.3 dB (ff_hot), three mismatch samples at reltol 1e-5; no figure at ss_cold, where the top gate still stands 0.86 to 0.98 V above the tap when the plates are grounded; not met
      - at least 62 dB
      - all
      - extracted
-     - M
+     - O
    * - core SFDR in the channel configuration
-     - 101.2 dB (tt) at reltol 1e-5; 86.4 dB (ss_cold) and 90.6 dB (ff_hot) at 1e-4, without mismatch
+     - 94.3 to 108.9 dB (tt), 110.8 to 112.4 dB (ss_cold), 93.4 to 96.3 dB (ff_hot), three mismatch samples at reltol 1e-5
      - at least 62 dB
      - all
      - schematic
-     - M
+     - Q
    * - core SFDR stretch
      - 101.2 dB
      - at least 70 dB
      - tt
      - schematic
-     - M
+     - Q
    * - attenuation, 9 to 11 MHz against 1 MHz
-     - 42.59 dB (tt), 41.57 dB (ss_cold), without mismatch
+     - 40.93 to 42.83 dB (tt), 40.19 to 41.20 dB (ss_cold), 39.77 to 42.48 dB (ff_hot), three mismatch samples, trtol 7
      - at least 38 dB
      - all, 3 mismatch samples
      - schematic
-     - M
+     - Q
    * - -3 dB bandwidth against 1.7217 MHz
-     - +0.065%
+     - +0.191%
      - within 5%
      - tt
      - schematic
-     - M
+     - Q
    * - output noise, differential (a ``.noise`` estimate of the sampled kT/C)
-     - 57.1 uV (tt), 47.2 uV (ss_cold), 66.8 uV (ff_hot)
+     - 57.1 uV (tt), 47.1 uV (ss_cold), 66.8 uV (ff_hot)
      - at most 120 uV
      - all
      - schematic
-     - M
+     - Q
    * - two-tone IMD3, 0.9 and 1.1 MHz, 0.6 Vppd each
-     - 92.2 dBc (tt), 91.9 dBc (ss_cold), 103.1 dBc (ff_hot)
+     - 92.5 dBc (tt), 84.0 dBc (ss_cold), 81.0 dBc (ff_hot)
      - at least 60 dBc
      - all
      - model
-     - M
+     - Q
    * - model against core, single-tap SFDR
-     - 0.45 dB (model 116.39 dB, core 115.94 dB)
+     - 0.45 dB
      - at most 3 dB
      - tt
      - model and schematic
-     - M
+     - Q
    * - power, channel with generator and clock buffer
-     - analog part 51.0 uW; 79.9 uW in all before the bottom-plate change
+     - 94.7 uW in all; analog part 51.2 uW
      - at most 150 uW
      - tt
      - schematic, routed generator cells
-     - M, K
+     - Q
    * - largest terminal voltage of any transistor
-     - 2.263 V (ff_hot) before the bottom-plate change, not met
+     - 2.2613 V (ff_hot), 2.1014 V (tt), 1.9435 V (ss_cold), not met
      - at most 1.98 V
      - all
      - schematic
-     - K
+     - Q
    * - sampling order, bottom plate ahead of top switch
-     - 556 ps (tt), 755 ps (ss_cold), 462 ps (ff_hot)
+     - 557 ps (tt), 756 ps (ss_cold), 463 ps (ff_hot)
      - at least 300 ps
      - all
      - schematic
-     - M
+     - Q
    * - effective instants, rms and largest spread
-     - 23.6 and 62.4 ps (tt), 43.9 and 131.5 ps (ss_cold), not met
+     - 56.7 to 58.2 and 196.7 to 200.3 ps (tt), 91.0 to 93.9 and 324.0 to 339.9 ps (ss_cold), 42.2 to 43.8 and 138.1 to 140.2 ps (ff_hot), three mismatch samples, set by tap 7, not met
      - at most 30 and 100 ps
-     - all
+     - all, 3 mismatch samples
      - schematic
-     - M
+     - Q
+   * - delay from bottom-plate opening to top-switch opening
+     - 0.917 to 1.029 ns (tt), 1.215 to 1.379 ns (ss_cold), 0.746 to 0.834 ns (ff_hot), three mismatch samples
+     - at most 1.5 ns
+     - all, 3 mismatch samples
+     - schematic
+     - Q
    * - generator logic bench and reset test
      - 0 failures, 0 unknown outputs
      - 0
      - none (RTL)
      - Icarus
-     - K
+     - Q
    * - routed generator, setup and hold slack, violations
      - 5.724 ns, 0.164 ns, 0
      - at least 0 ns, at least 0 ns, 0
      - ss_n40C_1v60 and ff_100C_1v95, 5% derate
      - routed
-     - K
+     - Q
 
-The stress row and the effective-instant rows are not met. They stand with their figures in
+The stress row, the effective-instant rows and the drawn core's SFDR at ss_cold are not met. They stand with their figures in
 ``signoff/pending``, which also lists the other open items. The channel's benches simulate
 the core's schematic with the drawn top plate as an estimated load.
 
@@ -199,7 +205,8 @@ Output
 ------
 
 The differential DC gain is just under 0.5, set by CFIR / (CFIR + CADC + Cout) with
-CADC = CFIR = 1998.4 fF. The output common mode is 0.746 V at tt (run M), below the input's 0.9 V, because each output bootstrap's bottom-plate net is charged
+CADC = CFIR = 1998.4 fF. The output common mode is 0.743 V at tt, 0.729 V at ss_cold and 0.757 V at ff_hot (run Q),
+below the input's 0.9 V, because each output bootstrap's bottom-plate net is charged
 from its output at every sharing phase. The ADC must accept that common mode.
 
 Power by block
@@ -211,15 +218,14 @@ Power by block
    * - block
      - power at tt (uW)
    * - samplers, drivers, bootstraps and share (analog supply)
-     - 36.8
+     - 51.6
    * - phase generator with its clock tree, and the clock buffer
      - 43.1
    * - total
-     - 79.9
+     - 94.7
 
-The figures come from the power bench in run K, before the bottom-plate change, two frames
-after settling with a 1.2 Vppd tone. The channel bench reads 51.0 uW on the analog supply with
-bottom-plate sampling (run M).
+The figures come from the power bench in run Q, two frames after settling with a 1.2 Vppd
+tone. The channel bench reads 51.2 uW on the analog supply over sixteen frames (run Q).
 The kit's standard-cell netlists carry no diffusion areas and the deck has no wire
 capacitance on the generator, so the generator's share is an underestimate.
 

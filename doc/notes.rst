@@ -797,13 +797,40 @@ A larger kick pushes the control further past the Cb plate at ff_hot (2.06 V and
 the return device), so it was not taken. The longer hold device lets the kick win sooner, and a
 longer series pull-up in the bottom-plate nor opens the bottom plate later without touching the
 closing edge, by 0.5 ns at ss_cold and 0.27 ns at ff_hot, which moves the open delay where the
-order has room: 0.4 ns is left at ff_hot on tap 0 against 300 ps. Taken together with tap 7
-built in the channel as the other taps (its wells, loads and 560 fF of Cb), and the core cell
-keeping its drawn sizes, the change read at the boost bench (run O): sampling order 462.9 ps at
-ff_hot (the core, unchanged), tap 0 boost 0.817 to 0.885 and settled 0.9983 at ss_cold. It was
-not run in the channel: the response, function, stress and power benches with it had not been
-run when the session's time ran out, so the channel keeps the first attempt's circuit and the
-three rows stay open with the figures above.
+order has room: 0.4 ns is left at ff_hot on tap 0 against 300 ps.
+
+The channel now carries the 2 um hold and the 0.4 um pull-up in its fourteen schematic taps.
+Tap 7 stays the core cell, with the drawn 1 um hold and 0.15 um pull-up, because the channel
+is to simulate the drawn core (an earlier cut built tap 7 as a sampler, and was not taken).
+The response bench with mismatch (run Q, `make check`, schematic):
+
+=============================  ===============  ===============  ===============  =======
+figure                         tt               ss_cold          ff_hot           limit
+=============================  ===============  ===============  ===============  =======
+longest tT - tB (ns)           0.917 to 1.029   1.215 to 1.379   0.746 to 0.834   1.5
+instant spread, rms (ps)       56.7 to 58.2     91.0 to 93.9     42.2 to 43.8     30
+instant spread, largest (ps)   196.7 to 200.3   324.0 to 339.9   138.1 to 140.2   100
+same, without tap 7: rms (ps)  23.5 (s. 1)      24.5 to 32.3     23.6 (s. 1)
+same, without tap 7: largest   54.6 (s. 1)      58.4 to 98.7     45.6 (s. 1)
+attenuation (dB)               40.93 to 42.83   40.19 to 41.20   39.77 to 42.48   38
+=============================  ===============  ===============  ===============  =======
+
+The open delay is met at every corner with mismatch, so its row leaves the pending list. The
+spread got worse: the fourteen schematic taps now open their bottom plates 0.21 ns (tt),
+0.34 ns (ss_cold) and 0.15 ns (ff_hot) after tap 7, whose pull-up is still the drawn 0.15 um,
+so tap 7 samples 151 to 364 ps early against the mean of the others, and those others spread
+by 21 to 32 ps rms. The spread is now set by tap 7 being a different circuit from the taps
+beside it: the drawn core's sizes and the schematic taps' sizes (and wiring estimate) have to
+be the same, which is the redrawn core of the next step. Without tap 7 the rms at ss_cold on
+sample 2 is still 32.3 ps, so the taps' own spread under mismatch is also near the limit.
+
+Giving the core schematic the taps' 0.4 um pull-up as well was tried on the boost bench
+(signoff sim on copies of the core cell, run P): its sampling order at ff_hot falls to 299.3
+ps with the 1 um hold and 309.0 ps with a 2 um hold, against 300, because the unwired core's
+top switch turns off faster than a wired tap's. The schematic core and the schematic taps
+cannot both meet the order and match each other's instants while one carries no wiring and
+the other an estimate; the core drawn with the taps' sizes and its extracted wiring in the
+channel is the step that can.
 
 Model openings outside the phase slot
 -------------------------------------
@@ -827,3 +854,58 @@ The core configuration's bench with the extracted core and mismatch (run O) read
 0.98 V above the tap node when the plates were grounded 4 ns after the phase fell, so the post
 script gives no figure there: the drawn core, with 280 fF of Cb and its drawn control wiring,
 turns off later than the read. It stays open until the core is redrawn against its wiring.
+
+CI over its time
+----------------
+
+The revision with the response bench's 20 ps grid did not finish CI within 7200 s; the one
+before it, without the grid, took 6383 s. Two causes were found, and neither is a figure of
+the circuit.
+
+- After every breakpoint ngspice restarts from a tenth of the gap to the next one, so a
+  breakpoint grid costs steps in proportion to its number, not its span. Read on copies of
+  the response deck over its first frame at ss_cold (signoff sim, run P), the grid took 14,663
+  steps to 0.55 us at a 20 ps pitch, 6,756 at 50 ps and 4,149 at 100 ps. Every opening read
+  with the 50 ps grid lay within 3 ps of the 20 ps grid's, and with the 100 ps grid within
+  10 ps, so the bench now uses 50 ps.
+- signoff runs the planted faults after every bench has ended and gives each the
+  configuration's cores divided by the number of faults: one core each on eight cores, so the
+  n-well fault's nine core-bench runs and the Cb fault's three model runs ran in turn.
+
+signoff runs the rows in the specification's order, so with as many run slots as cores the
+ten response runs took the whole machine first. In run Q (``make check``, 8 cores, the channel
+configuration on ten slots) they ran from 0 to 51 minutes, and the channel runs (35 minutes
+each), stress runs (28), power run (31) and model runs only after them, so the benches took
+5499 s while the machine's own work was about 650 core minutes, some 81 minutes of 8 cores.
+The channel configuration now runs on five slots more than the machine has, so that the
+channel, stress and power runs start beside the response runs and each of the five faults
+gets two cores, and the drawn core's configuration, whose benches are short, on two. A whole-
+channel run then shares its core with up to two others and takes up to about 70 minutes of
+its 90-minute limit. The response bench also steps at most 4 ns outside its grid (below).
+
+Other ways to shorten the whole-channel decks were tried on copies at tt (run P):
+
+- The 40 MHz clock as Verilog events inside the generator's co-simulation in place of the
+  analog clock source, whose four corners per period are breakpoints: 2,160 steps in the first
+  microsecond against 3,112. Icarus reported a time reversal when the solver stepped back
+  past a clock event (at trtol 1, and at ss_cold with a grid), an error that voids a run, so
+  this was not taken.
+- Dropping tmax or using gear integration was slower, and KLU was slower on this deck as
+  before. A tmax of 4 ns saved 11% of the steps and moved frame 1's output by 0.01%, and was
+  taken for the response bench only; the channel and stress benches were not tried with it.
+
+The same copies show how far trtol 7 moves a single frame's output, read 50 ns after the
+sharing phase as the response bench reads it, first microsecond at tt, schematic:
+
+=============================  ==========  ==========
+frame output (mV), 0.3 V step  trtol 7     trtol 1
+=============================  ==========  ==========
+frame 0 (tap 0 stepped)        0.5377      0.6331
+frame 1 (tap 1 stepped)        3.9285      3.9594
+=============================  ==========  ==========
+
+Tap 0's weight moves by 15% at trtol 7 and tap 1's by 0.8%; the other frames were not
+compared. At tt the attenuation read 41.99 dB at trtol 7 against 42.59 dB at trtol 1 (Whole-
+channel run time), and how much of that difference comes from the small taps' weights has not
+been separated. The response bench stays at trtol 7, which CI's time needs, and its
+attenuation figure carries that error.

@@ -48,28 +48,31 @@ under ngspice. Each figure names its run, listed below the table. The datasheet
 
 | row | figure | limit | corner | source | run |
 |---|---|---|---|---|---|
-| function_typical | channel SFDR 80.4 dB | at least 62 dB | tt | schematic | M |
-| function | 80.4 dB (tt); ss_cold and ff_hot in CI only | at least 60 dB | all | schematic | M |
-| core_sfdr (channel) | 81.8 dB (tt, reltol 1e-4), 86.4 dB (ss_cold), 90.6 dB (ff_hot) without mismatch; 101.2 dB at tt at reltol 1e-5 | at least 62 dB | all | schematic | M |
+| function_typical | channel SFDR 82.2 dB | at least 62 dB | tt | schematic | Q |
+| function | 82.2 dB (tt), 81.1 dB (ss_cold), 71.4 dB (ff_hot) | at least 60 dB | all | schematic | Q |
+| core_sfdr (channel) | 94.3 to 108.9 dB (tt), 110.8 to 112.4 dB (ss_cold), 93.4 to 96.3 dB (ff_hot), three mismatch samples, reltol 1e-5 | at least 62 dB | all | schematic | Q |
 | core_sfdr (drawn core) | 81.7 to 93.1 dB (tt), 79.9 to 88.3 dB (ff_hot), three mismatch samples, reltol 1e-5; no figure at ss_cold, where the top gate still stands 0.86 to 0.98 V above the tap when the plates are grounded; missed | at least 62 dB | all | extracted | O |
-| core_sfdr_stretch | 101.2 dB at reltol 1e-5 | at least 70 dB (stretch) | tt | schematic | M |
-| attenuation | 42.59 dB (tt), 41.57 dB (ss_cold), without mismatch | at least 38 dB | all, 3 mismatch samples | schematic | M |
-| bandwidth | +0.065% against 1.7217 MHz | within 5% | tt | schematic | M |
-| noise | 57.1 uV (tt), 47.2 uV (ss_cold), 66.8 uV (ff_hot), a `.noise` estimate | at most 120 uV | all | schematic | M |
-| stress | 2.263 V at ff_hot before the bottom-plate change; rerun in CI | at most 1.98 V | all | schematic | K |
-| power | analog part 51.0 uW at tt from the channel bench; the total with the generator in CI | at most 150 uW | tt | schematic, routed generator cells | M |
-| imd3 | 92.2 dBc (tt), 91.9 dBc (ss_cold), 103.1 dBc (ff_hot) | at least 60 dBc | all | model | M |
-| model_agreement | 0.45 dB (model 116.39 dB, core 115.94 dB) | at most 3 dB | tt | model against schematic | M |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 | | Icarus | K |
-| flow_setup, flow_hold, flow_route | 5.724 ns, 0.164 ns, 0 violations | at least 0, at least 0, 0 | ss and ff libraries, 5% derate | routed | K |
-| boost rows (own) | core 0.85 to 0.92, tap 0 0.827 to 0.888; pass within 1.54 ns; 99.8% settled at mid-phase or better | 0.8 to 0.95, 2 ns, 1% | all | schematic | M |
-| sampling_order (own) | 556 ps (tt), 755 ps (ss_cold), 462 ps (ff_hot) | at least 300 ps | all | schematic | M |
-| instant_spread, instant_spread_max (own) | 23.6 and 62.4 ps (tt, no mismatch, M); 50.9 to 51.8 and 136.3 to 155.9 ps (ss_cold, two mismatch samples, 20 ps grid, O); missed | at most 30 and 100 ps | all, 3 mismatch samples | schematic | M, O |
-| open_delay (own) | 1.21 ns (tt, no mismatch, M); 2.059 to 2.331 ns (ss_cold, two mismatch samples, 20 ps grid, O); missed | at most 1.5 ns | all, 3 mismatch samples | schematic | M, O |
+| core_sfdr_stretch | 101.2 dB at reltol 1e-5 | at least 70 dB (stretch) | tt | schematic | Q |
+| attenuation | 40.93 to 42.83 dB (tt), 40.19 to 41.20 dB (ss_cold), 39.77 to 42.48 dB (ff_hot), three mismatch samples, trtol 7 | at least 38 dB | all, 3 mismatch samples | schematic | Q |
+| bandwidth | +0.191% against 1.7217 MHz | within 5% | tt | schematic | Q |
+| noise | 57.1 uV (tt), 47.1 uV (ss_cold), 66.8 uV (ff_hot), a `.noise` estimate | at most 120 uV | all | schematic | Q |
+| stress | 2.2613 V (ff_hot), 2.1014 V (tt), 1.9435 V (ss_cold); missed | at most 1.98 V | all | schematic | Q |
+| power | 94.7 uW with the routed generator's cells and clock buffer; analog part 51.2 uW from the channel bench | at most 150 uW | tt | schematic, routed generator cells | Q |
+| imd3 | 92.5 dBc (tt), 84.0 dBc (ss_cold), 81.0 dBc (ff_hot) | at least 60 dBc | all | model | Q |
+| model_agreement | 0.45 dB | at most 3 dB | tt | model against schematic | Q |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 | | Icarus | Q |
+| flow_setup, flow_hold, flow_route | 5.724 ns, 0.164 ns, 0 violations | at least 0, at least 0, 0 | ss and ff libraries, 5% derate | routed | Q |
+| boost rows (own) | core 0.848 to 0.916, tap 0 0.817 to 0.885; pass within 1.60 ns; 99.8% settled at mid-phase or better | 0.8 to 0.95, 2 ns, 1% | all | schematic | Q |
+| sampling_order (own) | 557 ps (tt), 756 ps (ss_cold), 463 ps (ff_hot) | at least 300 ps | all | schematic | Q |
+| instant_spread, instant_spread_max (own) | 56.7 to 58.2 and 196.7 to 200.3 ps (tt), 91.0 to 93.9 and 324.0 to 339.9 ps (ss_cold), 42.2 to 43.8 and 138.1 to 140.2 ps (ff_hot), three mismatch samples, set by tap 7; missed | at most 30 and 100 ps | all, 3 mismatch samples | schematic | Q |
+| open_delay (own) | 0.917 to 1.029 ns (tt), 1.215 to 1.379 ns (ss_cold), 0.746 to 0.834 ns (ff_hot), three mismatch samples | at most 1.5 ns | all, 3 mismatch samples | schematic | Q |
+| output_cm (own, stretch) | 0.743 V (tt), 0.729 V (ss_cold), 0.757 V (ff_hot) | none | all | schematic | Q |
+| stress_boosted (own, stretch) | 2.2613 V (ff_hot) | 1.93 V, the architecture's budget | all | schematic | Q |
 
-The output common mode, which the ADC must accept, is 0.746 V at tt (run M). It sits below
+The output common mode, which the ADC must accept, is 0.743 V at tt, 0.729 V at ss_cold and
+0.757 V at ff_hot (run Q). It sits below
 the 0.9 V input common mode because each output bootstrap's bottom-plate net is charged from
-its output at every sharing phase. The outputs step by 0.7 mV as the ph15 switches open. The
+its output at every sharing phase. The outputs step by 0.75 mV (tt) to 1.07 mV (ss_cold) as the ph15 switches open (run Q). The
 differential DC gain is just under 0.5.
 
 The drawn core (tap 7 sampler with its bottom-plate switches and their gate driver, its phase
@@ -121,6 +124,18 @@ Runs:
   core bench with mismatch, and the model at ss_cold on a copy with the Cb fault (design
   notes). `.ci/run` was not run on this revision: a run started on a clean clone was stopped
   after a minute for lack of time in the session.
+
+- P: `signoff sim` of copies of single benches on the working revisions of 2026-12-24
+  (second session that day): the response deck's first microsecond at tt with other solver
+  settings and clocks, its first frame at ss_cold with breakpoint grids of 20, 50 and 100 ps,
+  and the boost bench with the core given the taps' bottom-plate pull-up (design notes, CI
+  over its time and Second attempt on the sampling instants).
+- Q: `make check` in the working folder (not a clean clone) on revision 27c6dfe, the taps'
+  second attempt on the sampling instants with the response bench's 50 ps grid and its 1 ns
+  step limit. The channel configuration ran with ten cores: its benches took 5499 s, ending
+  SIGNOFF FAIL only on rows now in `signoff/pending`, on the open-delay row that it met and
+  that has left the list, and on the n-well fault's patch, which no longer applied to the
+  changed bootstrap and has been remade. The drawn core ended SIGNOFF OPEN.
 
 `make channel` runs the whole channel at tt and prints nothing until the run ends, about
 46 minutes later on this machine beside four other simulations. `make tap-breakdown`, `make crossings`, `make
@@ -197,18 +212,17 @@ what this needs and calls it):
 
     make check
 
-`make check` runs the channel's and the drawn core's configurations side by side. Before the
-bottom-plate change `.ci/run` took 30.7 minutes on an idle machine of 8 cores (run L) and 40.4
-minutes beside other simulations (run K). On the machine of run M a whole-channel run takes
-far longer: with all 8 cores busy a response run took about 35 minutes (trtol 7), and the
-channel bench 46 minutes and the stress bench 28 minutes with four other runs beside them
-(trtol 1, KLU). The CPU minutes of the configuration are then about 800, set by the nine
-response runs (about 315), the three channel runs (about 150), the three stress runs (about
-100), the core bench at reltol 1e-5 (27 runs in both configurations and the planted n-well
-fault, about 100) and the model bench (about 60), so a run of `.ci/run` takes well over the
-aim of 30 minutes there. Run N had not ended
-when these figures were written. CI ends with SIGNOFF OPEN when only the rows in
-`signoff/pending` fail, and prints that list.
+`make check` runs the channel's and the drawn core's configurations side by side. The last
+landing of `.ci/run` ran past CI's 7200 s; the one before took 6383 s. On 8 cores the channel
+configuration's benches took 5499 s in run Q: the ten response runs (trtol 7, about 50 minutes
+each with ten beside them) held every core for the first 51 minutes, and the three channel runs
+(35 minutes, trtol 1, KLU), the three stress runs (28 minutes), the power run (31 minutes) and
+the model runs followed. The CPU time is about 650 core minutes, over half of it in the
+response runs, so the aim of 30 minutes is not reached. Since run Q the channel configuration
+runs on five cores more than the machine has, so that the channel and stress runs start beside
+the response runs and each planted fault gets two cores, and the response bench steps at most
+4 ns outside its grid. Run R below is `.ci/run` on a clean clone with these changes.
+CI ends with SIGNOFF OPEN when only the rows in `signoff/pending` fail, and prints that list.
 
 ## Documents
 
