@@ -137,6 +137,13 @@ Runs:
   that has left the list, and on the n-well fault's patch, which no longer applied to the
   changed bootstrap and has been remade. The drawn core ended SIGNOFF OPEN.
 
+- R: `.ci/run` on a clean clone with an empty HOME of revision 23feb69, 2026-12-24, on 8 cores
+  with nothing else running: tests passed, SIGNOFF OPEN for the channel (spec 5848 s, faults
+  543 s; only rows in `signoff/pending` open) and for the drawn core; 6446 s in all (107
+  minutes, 730 CPU minutes). The response runs took about 60 to 72 minutes each beside twelve
+  others; the instant rows read 93.77 ps rms and 339.36 ps at ss_cold sample 1 with the 4 ns
+  step limit, against 93.89 and 339.87 ps in run Q.
+
 `make channel` runs the whole channel at tt and prints nothing until the run ends, about
 46 minutes later on this machine beside four other simulations. `make tap-breakdown`, `make crossings`, `make
 model-sweep` and `make plots` run benches and scripts that CI does not run; their results are
@@ -221,7 +228,9 @@ the model runs followed. The CPU time is about 650 core minutes, over half of it
 response runs, so the aim of 30 minutes is not reached. Since run Q the channel configuration
 runs on five cores more than the machine has, so that the channel and stress runs start beside
 the response runs and each planted fault gets two cores, and the response bench steps at most
-4 ns outside its grid. Run R below is `.ci/run` on a clean clone with these changes.
+4 ns outside its grid. `.ci/run` on a clean clone with these changes then took 6446 s (run R),
+within CI's 7200 s by less than a quarter of an hour; the response record is what has to
+shrink next.
 CI ends with SIGNOFF OPEN when only the rows in `signoff/pending` fail, and prints that list.
 
 ## Documents
