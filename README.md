@@ -140,7 +140,7 @@ Runs:
 - R: `.ci/run` on a clean clone with an empty HOME of revision 23feb69, 2026-12-24, on 8 cores
   with nothing else running: tests passed, SIGNOFF OPEN for the channel (spec 5848 s, faults
   543 s; only rows in `signoff/pending` open) and for the drawn core; 6446 s in all (107
-  minutes, 730 CPU minutes). The response runs took about 60 to 72 minutes each beside twelve
+  minutes, 730 CPU minutes). The response runs took 58 to 72 minutes each beside twelve
   others; the instant rows read 93.77 ps rms and 339.36 ps at ss_cold sample 1 with the 4 ns
   step limit, against 93.89 and 339.87 ps in run Q.
 
