@@ -61,8 +61,8 @@ channel: all
 # runs a configuration's rows in the specification's order, so the ten response runs would
 # take every core before the channel and stress runs start, and it gives each planted fault
 # the configuration's cores divided by the number of faults once every bench has ended. The
-# channel therefore takes five cores more than the machine has, so that its channel and stress
-# runs start beside the response runs and each of its five faults gets two cores, and the drawn
+# channel therefore takes five cores more than the machine has, so that some of its channel and
+# power runs start beside the response runs (in run R two channel runs and the power run did) and each of its five faults gets two cores, and the drawn
 # core, whose benches are short, takes two
 NPROC := $(shell nproc)
 JOBS_channel := $(shell expr $(NPROC) + 5)

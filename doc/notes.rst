@@ -740,7 +740,8 @@ after the others, while the phase generator's routed offsets differ by 20 ps at 
 trtol 7 the solver may step up to the 1 ns tmax across an opening, and an instant read between
 two such points takes the error of the linear interpolation. The bench now holds a grid of
 breakpoints every 20 ps from 12.8 to 16.3 ns into each phase slot of the last frame, where it
-reads the instants; the grid costs about 2,250 time points of the run's record. On the same
+reads the instants; that grid's cost was first put at about 2,250 time points and proved to be
+about 13,600 steps (CI over its time), so it is now 50 ps. On the same
 two samples at ss_cold (run O, signoff sim, schematic) every bottom-plate opening fell
 between 13.30 and 13.39 ns, and the figures became:
 
@@ -877,8 +878,9 @@ ten response runs took the whole machine first. In run Q (``make check``, 8 core
 configuration on ten slots) they ran from 0 to 51 minutes, and the channel runs (35 minutes
 each), stress runs (28), power run (31) and model runs only after them, so the benches took
 5499 s while the machine's own work was about 650 core minutes, some 81 minutes of 8 cores.
-The channel configuration now runs on five slots more than the machine has, so that the
-channel, stress and power runs start beside the response runs and each of the five faults
+The channel configuration now runs on five slots more than the machine has, so that channel
+and power runs can start beside the response runs (in run R two channel runs and the power run
+did, and the stress runs still waited for the model runs) and each of the five faults
 gets two cores, and the drawn core's configuration, whose benches are short, on two. A whole-
 channel run then shares its core with up to two others and takes up to about 70 minutes of
 its 90-minute limit. The response bench also steps at most 4 ns outside its grid (below).

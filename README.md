@@ -226,8 +226,9 @@ each with ten beside them) held every core for the first 51 minutes, and the thr
 (35 minutes, trtol 1, KLU), the three stress runs (28 minutes), the power run (31 minutes) and
 the model runs followed. The CPU time is about 650 core minutes, over half of it in the
 response runs, so the aim of 30 minutes is not reached. Since run Q the channel configuration
-runs on five cores more than the machine has, so that the channel and stress runs start beside
-the response runs and each planted fault gets two cores, and the response bench steps at most
+runs on five cores more than the machine has, so that channel and power runs start beside the
+response runs (two channel runs and the power run did in run R; the stress runs still waited for
+the model runs) and each planted fault gets two cores, and the response bench steps at most
 4 ns outside its grid. `.ci/run` on a clean clone with these changes then took 6446 s (run R),
 within CI's 7200 s by less than a quarter of an hour; the response record is what has to
 shrink next.
