@@ -1,14 +1,14 @@
 * tap 7 sampler with its capacitor pair
 
 * the core as drawn: 280 fF of Cb, since the core schematic carries no wiring and half the
-* taps' unit Cb gives it the boost of a wired tap, with the drawn 1 um control hold and 0.15 um
-* bottom-plate nor pull-up; the taps' 2 um and 0.4 um are not drawn yet, so in the channel the
-* core's bottom plate opens 0.15 to 0.35 ns before the taps' and tap 7 samples early
+* taps' unit Cb gives it the boost of a wired tap; the taps' 2 um control hold and 0.4 um
+* bottom-plate nor pull-up, so that its bottom plate opens with theirs in the channel (with
+* the 1 um and 0.15 um drawn before, it opened 0.15 to 0.35 ns ahead of them)
 
 .subckt core inp inn topp topn ph share vdd vss
 
 xsamp inp inn topp topn botp botn ph share vdd vss gatep gaten cbp cbn midp midn ctlp ctln
-+ bodyp bodyn sampler w=4 cbunit=280 hl=1 bgl=0.15
++ bodyp bodyn sampler w=4 cbunit=280 hl=2 bgl=0.4
 
 * c7 of 10.43 um (223.9 fF): with the 19.5 fF of the drawn top plate (10.5 fF of fringe to
 * its own bottom plate, 9.0 fF to the rest) it holds the 243.2 fF of the tap table

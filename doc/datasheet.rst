@@ -233,7 +233,7 @@ Area
 ----
 
 The drawn core (tap 7 sampler with its bottom-plate switches, its driver and the C7 pair)
-covers 8461.2 um2 and carries 702.0 fF of extracted wiring capacitance (run M). Its C7 MIM is
+covers 8638.7 um2 and carries 714.2 fF of extracted wiring capacitance (run S). Its C7 MIM is
 10.43 um a side, so that with its 19.5 fF of drawn top plate it holds C7.
 
 .. image:: core_layout.png

@@ -211,7 +211,8 @@ results table of the README.
        delayed copy of the phase. The schematic taps carry the drawn core's extracted
        wiring on their boosted nets through sampler ports.
      - ``response`` bench: attenuation, instant_spread, instant_spread_max and open_delay
-       rows (run M); ``boost`` bench: sampling_order row. The channel still simulates the
+       rows (runs M, Q and S; instant_spread still open at ss_cold after three attempts,
+       design notes); ``boost`` bench: sampling_order row. The channel still simulates the
        core schematic (``signoff/pending``, core_in_channel)
    * - R24
      - At ff, 1.98 V and -40 C the core read 52.4 to 62.1 dB (extracted, three mismatch
@@ -255,9 +256,13 @@ results table of the README.
    * - R29
      - CI took 30.7 to 55.4 minutes, over half of it in the nine response runs.
      - minor
-     - The whole-channel decks use the KLU solver and let the generator's XSPICE devices
-       keep trtol at 7, which halves their time points.
-     - README's CI time (run M)
+     - The response deck runs at trtol 7 on the Sparse solver (KLU stalled on it), with a
+       50 ps breakpoint grid only where the openings are read and a 4 ns step limit
+       elsewhere; the channel configuration takes five run slots more than the machine, so
+       that channel and power runs start beside the response runs. The record is not
+       shortened: it holds one frame per tap weight and one for the instants, and no shorter
+       record was found that measures the same weights (design notes, CI over its time).
+     - README's CI time (runs R and T)
    * - R30
      - imd3 is judged on a model with an ideal sharing path.
      - serious

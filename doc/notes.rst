@@ -720,8 +720,35 @@ and the worst HD3 -69.9 dBc (tap 11), with HD3 between -70 and -101 dBc over the
 (77 minutes). The deck runs at the default tolerance, whose solver error lies near -74 dBc, so
 its HD3 column does not rank the taps. The model's fit, at reltol 1e-6, gives the schematic
 taps a cubic held-value term of -6e-4 to -2.3e-3 against +5.8e-5 on the core; with the
-boosted-net wiring estimate taken off a 4 um tap the term fell from -2.8e-3 to -1.0e-3. The
-breakdown was not run at ss_cold and ff_hot, for lack of time on this machine.
+boosted-net wiring estimate taken off a 4 um tap the term fell from -2.8e-3 to -1.0e-3.
+
+``make tap-breakdown TAP_CORNERS=ss_cold,ff_hot`` (run S, revision cf3950a, so tap 7 is the
+core with its 1 um hold and 0.15 um pull-up of that revision; two runs at once beside up to nine
+others, 58 and 60 minutes) read, at the same default tolerance:
+
+=====  ===================  ===================
+tap    ss_cold HD2 / HD3    ff_hot HD2 / HD3
+=====  ===================  ===================
+0      -94.9 / -84.3        -133.4 / -75.7
+1      -106.7 / -80.3       -119.5 / -76.3
+2      -93.9 / -75.5        -128.0 / -75.9
+3      -110.7 / -75.9       -123.2 / -106.2
+4      -117.5 / -86.7       -114.5 / -79.1
+5      -123.4 / -87.7       -112.8 / -82.4
+6      -120.2 / -78.9       -122.2 / -81.8
+7      -113.7 / -91.3       -133.5 / -82.3
+8      -123.6 / -78.5       -123.7 / -84.9
+9      -123.8 / -91.6       -121.0 / -81.8
+10     -87.9 / -81.0        -110.3 / -81.0
+11     -112.8 / -90.5       -133.5 / -82.1
+12     -116.8 / -77.7       -134.9 / -81.4
+13     -102.6 / -81.4       -119.3 / -74.7
+14     -108.9 / -81.9       -109.1 / -95.1
+=====  ===================  ===================
+
+The worst HD3 is -75.5 dBc (tap 2) at ss_cold and -74.7 dBc (tap 13) at ff_hot, again at the
+solver's own floor, so the column bounds the taps' distortion from above and does not rank
+them. The mid-size taps' -56.6 dBc at ss_cold of the first build is gone at every corner.
 
 Noise states with floating bottom plates
 ----------------------------------------
@@ -833,6 +860,81 @@ cannot both meet the order and match each other's instants while one carries no 
 the other an estimate; the core drawn with the taps' sizes and its extracted wiring in the
 channel is the step that can.
 
+Third attempt on the sampling instants
+--------------------------------------
+
+The drawn core now has the taps' 2 um control hold and 0.4 um bottom-plate nor pull-up
+(``layout/core.tcl``: the T row's gate slot widened from 0.8 to 2.8 um so that the gate risers
+of rows B and T still line up). ``signoff run signoff/core.toml --only drc,lvs,pex`` (run S):
+zero DRC errors, LVS match, 8638.7 um2 (was 8461.2) and 714.2 fF of extracted wiring (was
+701.9). The boost bench (signoff sim at each corner, run S, schematic) reads the sampling
+order at 353.4 ps (tt), 417.0 ps (ss_cold) and 309.0 ps (ff_hot) against 300, set by the
+core at 1.275 V each time. The drawn core's extracted netlist with mismatch (signoff sim of
+the drawn core's configuration, run S) reads 79.8 to 80.2 dB at tt and 100.1 to 102.8 dB at
+ff_hot (81.7 to 93.1 and 79.9 to 88.3 dB in run O), and at ss_cold still no figure: its top
+gate stands 0.56 to 0.67 V above its tap node when the plates are grounded (0.86 to 0.98 V
+before), against the post script's 0.3 V.
+
+The response bench with mismatch (signoff sim, run S, schematic, three samples at each
+corner):
+
+=============================  ===============  ===============  ===============  =======
+figure                         tt               ss_cold          ff_hot           limit
+=============================  ===============  ===============  ===============  =======
+longest tT - tB (ns)           0.917 to 1.029   1.216 to 1.377   0.746 to 0.834   1.5
+instant spread, rms (ps)       23.96 to 25.88   33.03 to 38.29   21.21 to 23.50   30
+instant spread, largest (ps)   49.01 to 62.86   83.08 to 98.32   44.42 to 50.58   100
+tap 7 against the others (ps)  -44.6 to -49.6   -88.1 to -105.9  -23.4 to -27.4
+same, without tap 7: rms (ps)  21.9 to 23.9     24.7 to 32.5     21.2 to 23.4
+attenuation (dB)               41.39 to 42.83   41.40 to 42.04   40.29 to 41.53   38
+=============================  ===============  ===============  ===============  =======
+
+Tap 7's bottom plate now opens among the others (13.63 to 13.65 ns into its slot of the last
+frame at ss_cold, the taps 13.57 to 13.71 ns), and what is left is its top switch: the core
+schematic carries no boosted-net wiring, so it opens 0.47 to 0.49 ns (tt) and 0.56 to 0.60 ns
+(ss_cold) after its bottom plate where the wired taps take 0.66 to 1.03 and 0.89 to 1.38 ns,
+and beta weights that difference into an instant 23 (ff_hot) to 106 ps (ss_cold) early. The
+largest offset is met at every corner, so its row leaves the pending list; the rms is met at
+tt and ff_hot and stays open at ss_cold, where the taps'
+own spread under mismatch also reaches 32.5 ps on sample 2 (tap 0, at the 0.42 um floor, 93
+ps early). After three attempts the row stays in ``signoff/pending`` with this figure. What
+removes tap 7's part is the extracted core in the channel, whose wiring is the estimate the
+taps carry; the taps' own part needs tap 0's and tap 14's beta (0.181 against 0.155) brought
+down to the others'.
+
+The same change costs the core linearity at the slow and fast corners. The core bench on the
+schematic with mismatch (signoff sim, run S) reads 91.98 to 94.42 dB at tt, 75.18 to 83.11 dB
+at ss_cold and 71.02 to 72.80 dB at ff_hot, where it read 94.26 to 108.91, 110.80 to 112.36
+and 93.44 to 96.34 dB with the 1 um hold and 0.15 um pull-up (run Q). Without mismatch at
+ss_cold (signoff sim on copies of the core cell, run S):
+
+==================================  ===========
+core cell: hold, nor pull-up        SFDR (dB)
+==================================  ===========
+1 um, 0.15 um (drawn before)        107.7
+2 um, 0.15 um                       95.9
+1 um, 0.4 um                        79.3
+2 um, 0.4 um (now)                  78.3
+==================================  ===========
+
+The longer pull-up opens the bottom plate 0.34 ns later, when the top gate has already begun
+to fall, so the top switch's resistance at tB is higher and follows the input more; the
+sample then carries the top plate's signal-dependent lag. The fourteen schematic taps have
+carried the 0.4 um pull-up since the second attempt, and the open-delay row (tT - tB within
+1.5 ns) is what asked for it there (2.06 to 2.33 ns at ss_cold without it, run O). The core
+now shows what its neighbours do, and still clears the 62 dB row by 9 dB. The model bench
+(signoff sim, run S) reads imd3 92.7, 82.4 and 79.1 dBc at tt, ss_cold and ff_hot, and the
+model's agreement with the core 2.381 dB at tt against 3 (0.454 dB before), where both lie
+near 100 dB (model 103.1 dB, core 100.7 dB); at ss_cold, where the core reads about 78 dB,
+they agree within 0.356 dB, and at ff_hot within 0.063 dB.
+A bottom plate that opens before the top gate starts to fall, with the top switch's own
+opening brought within 1.5 ns by a faster top turn-off, is what would keep both.
+
+The planted n-well fault, applied to a copy with this core (signoff sim of the core bench at
+the three corners with three mismatch samples, run S), reads 63.58 to 68.81 dB, so it is
+still not caught by core_sfdr and stays a listed miss; 63.58 dB at ss_cold is 1.6 dB above
+the row.
+
 Model openings outside the phase slot
 -------------------------------------
 
@@ -895,6 +997,28 @@ Other ways to shorten the whole-channel decks were tried on copies at tt (run P)
 - Dropping tmax or using gear integration was slower, and KLU was slower on this deck as
   before. A tmax of 4 ns saved 11% of the steps and moved frame 1's output by 0.01%, and was
   taken for the response bench only; the channel and stress benches were not tried with it.
+
+Tried in run S on copies of the response deck of run P (1 ns step limit) over its first
+microsecond at tt:
+
+- The sixteen phases as pulse sources with the generator's timing (the clock's 50 ps to its
+  threshold, the bridges' and the co-simulation's 10 ps each, the fall buffers' 100 ps plus
+  the routed offsets, 300 ps ramps into the kit buffers), in place of the clock, its bridge
+  and the co-simulated generator: 2,554 accepted steps against 3,112 and 172 s against 192 s,
+  but frame 1's output moved from 3.9285 to 3.8703 mV (1.5%), a change of step pattern that
+  trtol 7 does not absorb, and the bench would no longer run the logic that acts in the
+  channel. Not taken.
+- KLU on that copy had not finished after 271 s of CPU where Sparse took 172 s; the
+  response deck stays on Sparse.
+
+The record itself cannot be much shorter: each frame gives one output per side, so fifteen
+weights and the offset need sixteen frames, and the instants' frame shares the last of them.
+
+The run slots are also bounded by memory: every whole-channel ngspice run holds about 1.24 GB
+from its start (1.90 GB for the power deck, with the generator's cells), so the 23 GB of this
+machine carry about fifteen of them at once, the thirteen slots of the channel configuration
+and the two of the drawn core's. More slots would start the channel and stress runs beside
+the response runs, but could not all be held.
 
 The same copies show how far trtol 7 moves a single frame's output, read 50 ns after the
 sharing phase as the response bench reads it, first microsecond at tt, schematic:

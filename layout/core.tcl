@@ -21,10 +21,10 @@ array set size {
     xbp   {pfet_01v8 0.42 0.15}  xbn   {nfet_01v8 0.42 0.5}
     xctlu {pfet_01v8 0.42 0.15}  xcs   {nfet_01v8 2 0.15}
     xctln {nfet_01v8 2 0.15}     xsw   {nfet_01v8 4 0.15}
-    xdum  {nfet_01v8 4 0.15}     xctlg {nfet_01v8 0.42 1}
+    xdum  {nfet_01v8 4 0.15}     xctlg {nfet_01v8 0.42 2}
     xbotb {nfet_01v8 0.5 0.15}   xdelayc {nfet_01v8 2 2}
     xgcas {nfet_01v8 0.5 0.15}   xgdis {nfet_01v8 0.5 0.15}
-    xbg1p {pfet_01v8 1.6 0.15}   xbg2p {pfet_01v8 1.6 0.15}
+    xbg1p {pfet_01v8 1.6 0.4}    xbg2p {pfet_01v8 1.6 0.4}
     xbg1n {nfet_01v8 0.42 0.15}  xbg2n {nfet_01v8 0.42 0.15}
     xbgip {pfet_01v8 2 0.15}     xbgin {nfet_01v8 2 0.15}
     xplate {nfet_01v8 10 0.15}
@@ -69,7 +69,7 @@ set half {
         {xctlg ctlp gatep bodyp low} {slot gatep 1.2} {tap bodyp} {xbn ctlbp gatep bodyp}
         {xin bodyp gatep inp} {xgcas gatep vdd gmidp} {xctln setp phi bodyp} }
     T { {xchg vdd gatep cbp} {slot ctlp} {xpass midp ctlp cbp high} {xctlu ctlp gatep cbp low}
-        {xbp ctlbp gatep cbp} {tap cbp riser} {slot gatep 0.8} {xbyp gatep ctlbp midp} }
+        {xbp ctlbp gatep cbp} {tap cbp riser} {slot gatep 2.8} {xbyp gatep ctlbp midp} }
     R { {xdelay phib latep} }
 }
 

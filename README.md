@@ -76,8 +76,9 @@ its output at every sharing phase. The outputs step by 0.75 mV (tt) to 1.07 mV (
 differential DC gain is just under 0.5.
 
 The drawn core (tap 7 sampler with its bottom-plate switches and their gate driver, its phase
-driver and the C7 pair) covers 8461.2 um2 and carries 702.0 fF of extracted wiring
-capacitance (run M). Its layout passes DRC in KLayout and Magic with zero errors and matches
+driver and the C7 pair) covers 8638.7 um2 and carries 714.2 fF of extracted wiring
+capacitance (run S; 8461.2 um2 and 702.0 fF before the taps' 2 um hold and 0.4 um pull-up
+were drawn). Its layout passes DRC in KLayout and Magic with zero errors and matches
 its schematic in LVS. Its C7 MIM is trimmed to 10.43 um a side, so that with the 19.5 fF of
 its drawn top plate it holds C7. The channel's benches still simulate the core's schematic
 with that plate as an estimated load, because the drawn core keeps 280 fF of Cb while the
@@ -143,6 +144,15 @@ Runs:
   minutes, 730 CPU minutes). The response runs took 58 to 72 minutes each beside twelve
   others; the instant rows read 93.77 ps rms and 339.36 ps at ss_cold sample 1 with the 4 ns
   step limit, against 93.89 and 339.87 ps in run Q.
+- S: on 2026-12-25, the core drawn with the taps' 2 um control hold and 0.4 um bottom-plate
+  nor pull-up: `signoff run signoff/core.toml --only drc,lvs,pex`, `signoff sim` of single
+  benches with mismatch (response, core and model at every corner, boost at every corner,
+  the drawn core's core bench at every corner), the core bench on copies of the core cell at
+  ss_cold, the n-well fault's core runs on a patched copy, `make tap-breakdown` at ss_cold
+  and ff_hot on revision cf3950a, the channel bench at reltol 1e-4 at tt, and the response
+  deck's first microsecond at tt on copies (design notes: Third attempt on the sampling
+  instants, Per-tap breakdown with bottom-plate sampling, CI over its time, Channel bench
+  tolerance).
 
 `make channel` runs the whole channel at tt and prints nothing until the run ends, about
 46 minutes later on this machine beside four other simulations. `make tap-breakdown`, `make crossings`, `make
