@@ -708,8 +708,16 @@ that the generator's XSPICE devices force (46 minutes beside four other runs). W
 ``set xtrtol=7`` it read 62.1 dB, its output common mode moved from 0.746 to 0.761 V and the
 output step at the end of phase 15 from 0.69 to 2.79 mV, so that setting is not used for the
 channel bench. The check at reltol 1e-4 ran past 60 minutes twice on this machine and gave no
-figure; the channel bench stays at the default tolerance, which the next tighter one has not
-yet confirmed.
+figure. Run S let it run to its end (a copy of the deck with ``option reltol=1e-4``, signoff
+sim at tt on revision cf3950a, 110 minutes beside up to ten other runs): 85.6 dB of SFDR, where
+the default tolerance read 82.2 dB on the same circuit (run Q, whose revision differs only in
+comments). The output common mode read 0.743 V and the analog power 51.0 uW, against 0.743 V
+and 51.6 uW at the default tolerance. The difference puts the
+default tolerance's own error about 10 dB below the distortion it reads, not the 20 dB that a
+distortion figure needs, and whether reltol 1e-4 is itself 20 dB clear was not checked (no
+run at 1e-5). The function row is met at both, but its figure at the default tolerance
+carries that error; the tighter run takes longer than the whole-channel benches' 90 minutes,
+so CI keeps the default, and the item stands in ``signoff/pending`` (channel_tolerance).
 
 Per-tap breakdown with bottom-plate sampling
 --------------------------------------------
