@@ -56,17 +56,18 @@ test: test-rtl test-measure
 channel: all
 	signoff sim signoff/channel.toml channel --corner tt
 
-# The configurations run side by side, so the drawn core's short runs fill the cores that the
-# channel's long whole-channel runs leave idle; each log is printed when its run ends. signoff
-# runs a configuration's rows in the specification's order, so the ten response runs would
-# take every core before the channel and stress runs start, and it gives each planted fault
-# the configuration's cores divided by the number of faults once every bench has ended. The
-# channel therefore takes five cores more than the machine has, so that some of its channel and
-# power runs start beside the response runs (in run R two channel runs and the power run did) and each of its five faults gets two cores, and the drawn
-# core, whose benches are short, takes two
+# The configurations run side by side; each log is printed when its run ends. signoff runs a
+# configuration's rows in the specification's order, so the ten response runs take ten slots
+# first, and it gives each planted fault the configuration's slots divided by the number of
+# faults once every bench has ended. The channel takes six slots more than the machine has
+# cores, so that four lanes beside the response runs carry the noise, model, power and all
+# three channel runs (in run T, with three lanes, the ff_hot channel run waited 67 minutes for
+# a response slot and set the end), and each of its five faults gets two. The drawn core,
+# whose runs are short, takes one. Each whole-channel ngspice run holds 1.2 to 1.9 GB, so
+# about fifteen runs at once is what 23 GB carries
 NPROC := $(shell nproc)
-JOBS_channel := $(shell expr $(NPROC) + 5)
-JOBS_core := 2
+JOBS_channel := $(shell expr $(NPROC) + 6)
+JOBS_core := 1
 
 check: all test
 	@mkdir -p build/check; \

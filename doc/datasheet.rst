@@ -87,8 +87,8 @@ Performance
 -----------
 
 Every row of the specification, with its figure, the corners it covers and the run that made
-it. Run Q is a run of `make check` on this circuit (the response bench then stepped at most
-1 ns outside its grid), run O and M sets of single-bench runs, all described in the README. Schematic means transistors with kit models, junction areas and
+it. Run T is `.ci/run` on a clean clone of this circuit, runs S, O and M sets of single-bench
+runs, all described in the README. Schematic means transistors with kit models, junction areas and
 estimated wire loads, with the phase generator running in Icarus.
 
 .. list-table::
@@ -101,103 +101,103 @@ estimated wire loads, with the phase generator running in Icarus.
      - source
      - run
    * - channel SFDR (function, function_typical)
-     - 82.2 dB (tt), 81.1 dB (ss_cold), 71.4 dB (ff_hot)
+     - 79.5 dB (tt), 81.6 dB (ss_cold), 71.0 dB (ff_hot)
      - at least 60 dB, 62 dB at tt
      - all
      - schematic
-     - Q
+     - T
    * - core SFDR, drawn core
-     - 81.7 to 93.1 dB (tt), 79.9 to 88.3 dB (ff_hot), three mismatch samples at reltol 1e-5; no figure at ss_cold, where the top gate still stands 0.86 to 0.98 V above the tap when the plates are grounded; not met
+     - 79.8 to 80.2 dB (tt), 100.1 to 102.8 dB (ff_hot), three mismatch samples at reltol 1e-5; no figure at ss_cold, where the top gate still stands 0.56 to 0.67 V above the tap when the plates are grounded; not met
      - at least 62 dB
      - all
      - extracted
-     - O
+     - T
    * - core SFDR in the channel configuration
-     - 94.3 to 108.9 dB (tt), 110.8 to 112.4 dB (ss_cold), 93.4 to 96.3 dB (ff_hot), three mismatch samples at reltol 1e-5
+     - 92.0 to 94.4 dB (tt), 75.2 to 83.1 dB (ss_cold), 71.0 to 72.8 dB (ff_hot), three mismatch samples at reltol 1e-5
      - at least 62 dB
      - all
      - schematic
-     - Q
+     - T
    * - core SFDR stretch
-     - 101.2 dB
+     - 99.4 dB
      - at least 70 dB
      - tt
      - schematic
-     - Q
+     - T
    * - attenuation, 9 to 11 MHz against 1 MHz
-     - 40.93 to 42.83 dB (tt), 40.19 to 41.20 dB (ss_cold), 39.77 to 42.48 dB (ff_hot), three mismatch samples, trtol 7
+     - 41.39 to 42.83 dB (tt), 41.40 to 42.04 dB (ss_cold), 40.29 to 41.53 dB (ff_hot), three mismatch samples, trtol 7
      - at least 38 dB
      - all, 3 mismatch samples
      - schematic
-     - Q
+     - T
    * - -3 dB bandwidth against 1.7217 MHz
-     - +0.191%
+     - +0.195%
      - within 5%
      - tt
      - schematic
-     - Q
+     - T
    * - output noise, differential (a ``.noise`` estimate of the sampled kT/C)
-     - 57.1 uV (tt), 47.1 uV (ss_cold), 66.8 uV (ff_hot)
+     - 57.1 uV (tt), 47.2 uV (ss_cold), 66.8 uV (ff_hot)
      - at most 120 uV
      - all
      - schematic
-     - Q
+     - T
    * - two-tone IMD3, 0.9 and 1.1 MHz, 0.6 Vppd each
-     - 92.5 dBc (tt), 84.0 dBc (ss_cold), 81.0 dBc (ff_hot)
+     - 92.7 dBc (tt), 82.4 dBc (ss_cold), 79.1 dBc (ff_hot)
      - at least 60 dBc
      - all
      - model
-     - Q
+     - T
    * - model against core, single-tap SFDR
-     - 0.45 dB
+     - 2.38 dB (model 103.1 dB, core 100.7 dB)
      - at most 3 dB
      - tt
      - model and schematic
-     - Q
+     - T
    * - power, channel with generator and clock buffer
-     - 94.7 uW in all; analog part 51.2 uW
+     - 94.2 uW in all; analog part 51.3 uW
      - at most 150 uW
      - tt
      - schematic, routed generator cells
-     - Q
+     - T
    * - largest terminal voltage of any transistor
-     - 2.2613 V (ff_hot), 2.1014 V (tt), 1.9435 V (ss_cold), not met
+     - 2.2612 V (ff_hot), 2.1013 V (tt), 1.9519 V (ss_cold), not met
      - at most 1.98 V
      - all
      - schematic
-     - Q
+     - T
    * - sampling order, bottom plate ahead of top switch
-     - 557 ps (tt), 756 ps (ss_cold), 463 ps (ff_hot)
+     - 353 ps (tt), 417 ps (ss_cold), 309 ps (ff_hot)
      - at least 300 ps
      - all
      - schematic
-     - Q
+     - T
    * - effective instants, rms and largest spread
-     - 56.7 to 58.2 and 196.7 to 200.3 ps (tt), 91.0 to 93.9 and 324.0 to 339.9 ps (ss_cold), 42.2 to 43.8 and 138.1 to 140.2 ps (ff_hot), three mismatch samples, set by tap 7, not met
+     - 23.96 to 25.88 and 49.01 to 62.86 ps (tt), 33.03 to 38.29 and 83.08 to 98.32 ps (ss_cold), 21.21 to 23.50 and 44.42 to 50.58 ps (ff_hot), three mismatch samples; the rms not met at ss_cold
      - at most 30 and 100 ps
      - all, 3 mismatch samples
      - schematic
-     - Q
+     - T
    * - delay from bottom-plate opening to top-switch opening
-     - 0.917 to 1.029 ns (tt), 1.215 to 1.379 ns (ss_cold), 0.746 to 0.834 ns (ff_hot), three mismatch samples
+     - 0.917 to 1.029 ns (tt), 1.216 to 1.377 ns (ss_cold), 0.746 to 0.834 ns (ff_hot), three mismatch samples
      - at most 1.5 ns
      - all, 3 mismatch samples
      - schematic
-     - Q
+     - T
    * - generator logic bench and reset test
      - 0 failures, 0 unknown outputs
      - 0
      - none (RTL)
      - Icarus
-     - Q
+     - T
    * - routed generator, setup and hold slack, violations
      - 5.724 ns, 0.164 ns, 0
      - at least 0 ns, at least 0 ns, 0
      - ss_n40C_1v60 and ff_100C_1v95, 5% derate
      - routed
-     - Q
+     - T
 
-The stress row, the effective-instant rows and the drawn core's SFDR at ss_cold are not met. They stand with their figures in
+The stress row, the effective-instant rms at ss_cold and the drawn core's SFDR at ss_cold are not met. They stand with their figures in
 ``signoff/pending``, which also lists the other open items. The channel's benches simulate
 the core's schematic with the drawn top plate as an estimated load.
 
@@ -205,7 +205,7 @@ Output
 ------
 
 The differential DC gain is just under 0.5, set by CFIR / (CFIR + CADC + Cout) with
-CADC = CFIR = 1998.4 fF. The output common mode is 0.743 V at tt, 0.729 V at ss_cold and 0.757 V at ff_hot (run Q),
+CADC = CFIR = 1998.4 fF. The output common mode is 0.743 V at tt, 0.728 V at ss_cold and 0.756 V at ff_hot (run T),
 below the input's 0.9 V, because each output bootstrap's bottom-plate net is charged
 from its output at every sharing phase. The ADC must accept that common mode.
 
@@ -218,14 +218,14 @@ Power by block
    * - block
      - power at tt (uW)
    * - samplers, drivers, bootstraps and share (analog supply)
-     - 51.6
+     - 51.5
    * - phase generator with its clock tree, and the clock buffer
-     - 43.1
+     - 42.7
    * - total
-     - 94.7
+     - 94.2
 
-The figures come from the power bench in run Q, two frames after settling with a 1.2 Vppd
-tone. The channel bench reads 51.2 uW on the analog supply over sixteen frames (run Q).
+The figures come from the power bench in run T, two frames after settling with a 1.2 Vppd
+tone. The channel bench reads 51.3 uW on the analog supply over sixteen frames (run T).
 The kit's standard-cell netlists carry no diffusion areas and the deck has no wire
 capacitance on the generator, so the generator's share is an underestimate.
 

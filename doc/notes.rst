@@ -1028,6 +1028,13 @@ machine carry about fifteen of them at once, the thirteen slots of the channel c
 and the two of the drawn core's. More slots would start the channel and stress runs beside
 the response runs, but could not all be held.
 
+Run T (``.ci/run`` on a clean clone, 6885 s) showed what set its end: the ff_hot channel run
+waited for a slot until the first response run ended at 67 minutes and ended at 103, while
+the stress runs ended by 97. The channel configuration now has fourteen slots and the drawn
+core one, the same fifteen runs at once, so that a fourth lane takes that channel run beside
+the response runs; the drawn core's nine short runs then go one at a time. This has not been
+through a whole ``.ci/run``.
+
 The same copies show how far trtol 7 moves a single frame's output, read 50 ns after the
 sharing phase as the response bench reads it, first microsecond at tt, schematic:
 

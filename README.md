@@ -48,31 +48,32 @@ under ngspice. Each figure names its run, listed below the table. The datasheet
 
 | row | figure | limit | corner | source | run |
 |---|---|---|---|---|---|
-| function_typical | channel SFDR 82.2 dB | at least 62 dB | tt | schematic | Q |
-| function | 82.2 dB (tt), 81.1 dB (ss_cold), 71.4 dB (ff_hot) | at least 60 dB | all | schematic | Q |
-| core_sfdr (channel) | 94.3 to 108.9 dB (tt), 110.8 to 112.4 dB (ss_cold), 93.4 to 96.3 dB (ff_hot), three mismatch samples, reltol 1e-5 | at least 62 dB | all | schematic | Q |
-| core_sfdr (drawn core) | 81.7 to 93.1 dB (tt), 79.9 to 88.3 dB (ff_hot), three mismatch samples, reltol 1e-5; no figure at ss_cold, where the top gate still stands 0.86 to 0.98 V above the tap when the plates are grounded; missed | at least 62 dB | all | extracted | O |
-| core_sfdr_stretch | 101.2 dB at reltol 1e-5 | at least 70 dB (stretch) | tt | schematic | Q |
-| attenuation | 40.93 to 42.83 dB (tt), 40.19 to 41.20 dB (ss_cold), 39.77 to 42.48 dB (ff_hot), three mismatch samples, trtol 7 | at least 38 dB | all, 3 mismatch samples | schematic | Q |
-| bandwidth | +0.191% against 1.7217 MHz | within 5% | tt | schematic | Q |
-| noise | 57.1 uV (tt), 47.1 uV (ss_cold), 66.8 uV (ff_hot), a `.noise` estimate | at most 120 uV | all | schematic | Q |
-| stress | 2.2613 V (ff_hot), 2.1014 V (tt), 1.9435 V (ss_cold); missed | at most 1.98 V | all | schematic | Q |
-| power | 94.7 uW with the routed generator's cells and clock buffer; analog part 51.2 uW from the channel bench | at most 150 uW | tt | schematic, routed generator cells | Q |
-| imd3 | 92.5 dBc (tt), 84.0 dBc (ss_cold), 81.0 dBc (ff_hot) | at least 60 dBc | all | model | Q |
-| model_agreement | 0.45 dB | at most 3 dB | tt | model against schematic | Q |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 | | Icarus | Q |
-| flow_setup, flow_hold, flow_route | 5.724 ns, 0.164 ns, 0 violations | at least 0, at least 0, 0 | ss and ff libraries, 5% derate | routed | Q |
-| boost rows (own) | core 0.848 to 0.916, tap 0 0.817 to 0.885; pass within 1.60 ns; 99.8% settled at mid-phase or better | 0.8 to 0.95, 2 ns, 1% | all | schematic | Q |
-| sampling_order (own) | 557 ps (tt), 756 ps (ss_cold), 463 ps (ff_hot) | at least 300 ps | all | schematic | Q |
-| instant_spread, instant_spread_max (own) | 56.7 to 58.2 and 196.7 to 200.3 ps (tt), 91.0 to 93.9 and 324.0 to 339.9 ps (ss_cold), 42.2 to 43.8 and 138.1 to 140.2 ps (ff_hot), three mismatch samples, set by tap 7; missed | at most 30 and 100 ps | all, 3 mismatch samples | schematic | Q |
-| open_delay (own) | 0.917 to 1.029 ns (tt), 1.215 to 1.379 ns (ss_cold), 0.746 to 0.834 ns (ff_hot), three mismatch samples | at most 1.5 ns | all, 3 mismatch samples | schematic | Q |
-| output_cm (own, stretch) | 0.743 V (tt), 0.729 V (ss_cold), 0.757 V (ff_hot) | none | all | schematic | Q |
-| stress_boosted (own, stretch) | 2.2613 V (ff_hot) | 1.93 V, the architecture's budget | all | schematic | Q |
+| function_typical | channel SFDR 79.5 dB | at least 62 dB | tt | schematic | T |
+| function | 79.5 dB (tt), 81.6 dB (ss_cold), 71.0 dB (ff_hot) | at least 60 dB | all | schematic | T |
+| core_sfdr (channel) | 92.0 to 94.4 dB (tt), 75.2 to 83.1 dB (ss_cold), 71.0 to 72.8 dB (ff_hot), three mismatch samples, reltol 1e-5 | at least 62 dB | all | schematic | T |
+| core_sfdr (drawn core) | 79.8 to 80.2 dB (tt), 100.1 to 102.8 dB (ff_hot), three mismatch samples, reltol 1e-5; no figure at ss_cold, where the top gate still stands 0.56 to 0.67 V above the tap when the plates are grounded; missed | at least 62 dB | all | extracted | T |
+| core_sfdr_stretch | 99.4 dB at reltol 1e-5 | at least 70 dB (stretch) | tt | schematic | T |
+| attenuation | 41.39 to 42.83 dB (tt), 41.40 to 42.04 dB (ss_cold), 40.29 to 41.53 dB (ff_hot), three mismatch samples, trtol 7 | at least 38 dB | all, 3 mismatch samples | schematic | T |
+| bandwidth | +0.195% against 1.7217 MHz | within 5% | tt | schematic | T |
+| noise | 57.1 uV (tt), 47.2 uV (ss_cold), 66.8 uV (ff_hot), a `.noise` estimate | at most 120 uV | all | schematic | T |
+| stress | 2.2612 V (ff_hot), 2.1013 V (tt), 1.9519 V (ss_cold); missed | at most 1.98 V | all | schematic | T |
+| power | 94.2 uW with the routed generator's cells and clock buffer; analog part 51.3 uW from the channel bench | at most 150 uW | tt | schematic, routed generator cells | T |
+| imd3 | 92.7 dBc (tt), 82.4 dBc (ss_cold), 79.1 dBc (ff_hot) | at least 60 dBc | all | model | T |
+| model_agreement | 2.38 dB (model 103.1 dB, core 100.7 dB) | at most 3 dB | tt | model against schematic | T |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 | | Icarus | T |
+| flow_setup, flow_hold, flow_route | 5.724 ns, 0.164 ns, 0 violations | at least 0, at least 0, 0 | ss and ff libraries, 5% derate | routed | T |
+| boost rows (own) | core 0.835 to 0.908, tap 0 0.817 to 0.885; pass within 1.61 ns; 99.8% settled at mid-phase or better | 0.8 to 0.95, 2 ns, 1% | all | schematic | T |
+| sampling_order (own) | 353 ps (tt), 417 ps (ss_cold), 309 ps (ff_hot) | at least 300 ps | all | schematic | T |
+| instant_spread, instant_spread_max (own) | 23.96 to 25.88 and 49.01 to 62.86 ps (tt), 33.03 to 38.29 and 83.08 to 98.32 ps (ss_cold), 21.21 to 23.50 and 44.42 to 50.58 ps (ff_hot), three mismatch samples; rms missed at ss_cold | at most 30 and 100 ps | all, 3 mismatch samples | schematic | T |
+| open_delay (own) | 0.917 to 1.029 ns (tt), 1.216 to 1.377 ns (ss_cold), 0.746 to 0.834 ns (ff_hot), three mismatch samples | at most 1.5 ns | all, 3 mismatch samples | schematic | T |
+| output_cm (own, stretch) | 0.743 V (tt), 0.728 V (ss_cold), 0.756 V (ff_hot) | none | all | schematic | T |
+| stress_boosted (own, stretch) | 2.2612 V (ff_hot) | 1.93 V, the architecture's budget | all | schematic | T |
 
-The output common mode, which the ADC must accept, is 0.743 V at tt, 0.729 V at ss_cold and
-0.757 V at ff_hot (run Q). It sits below
-the 0.9 V input common mode because each output bootstrap's bottom-plate net is charged from
-its output at every sharing phase. The outputs step by 0.75 mV (tt) to 1.07 mV (ss_cold) as the ph15 switches open (run Q). The
+The output common mode, which the ADC must accept, is 0.743 V at tt, 0.728 V at ss_cold and
+0.756 V at ff_hot (run T). It sits below the 0.9 V input common mode because each output
+bootstrap's bottom-plate net is charged from its output at every sharing phase. The outputs
+step by 0.74 to 0.77 mV (tt), 1.05 to 1.08 mV (ss_cold) and 0.84 to 0.88 mV (ff_hot) as the
+ph15 switches open (run T). The
 differential DC gain is just under 0.5.
 
 The drawn core (tap 7 sampler with its bottom-plate switches and their gate driver, its phase
@@ -153,6 +154,12 @@ Runs:
   deck's first microsecond at tt on copies (design notes: Third attempt on the sampling
   instants, Per-tap breakdown with bottom-plate sampling, CI over its time, Channel bench
   tolerance).
+- T: `.ci/run` on a clean clone with an empty HOME of revision 900f0e8, 2026-12-25, on 8
+  cores with nothing else running: tests passed, SIGNOFF OPEN for the channel (spec 6176 s,
+  faults 653 s; only rows in `signoff/pending` open; four of five faults caught, the n-well
+  fault a listed miss) and for the drawn core (DRC, LVS and extraction pass, the MIM fault
+  caught, core_sfdr open at ss_cold); 6885 s in all. The figures of every single-bench run
+  of S that it repeats (response, core, model and boost benches, the drawn core's core bench) came out the same.
 
 `make channel` runs the whole channel at tt and prints nothing until the run ends, about
 46 minutes later on this machine beside four other simulations. `make tap-breakdown`, `make crossings`, `make
@@ -192,11 +199,11 @@ ring with its slot's phase, which keeps four channels in step.
 |---|---|---|
 | core | `bench/core.sp` | sfdr_db: tap 7 as a track and hold at 40 MS/s, 0.9375 MHz at 1.2 Vppd, 128 samples |
 | channel | `bench/channel.sp` | sfdr_db: 16 decimated outputs of a 468.75 kHz tone at 1.2 Vppd after two settling frames; power_uw: analog supply |
-| stress | `bench/stress.sp` | vmax_v, vmax_boosted_v, vmax_rail_v and the worst device, from discharged taps and outputs through full-scale, reversal and 1.5 Vppd overload inputs |
+| stress | 2.2612 V (ff_hot), 2.1013 V (tt), 1.9519 V (ss_cold); missed | at most 1.98 V | all | schematic | T |
 | response | `bench/response.sp` | atten_db, bw_error_pct: one step per frame on each tap in turn, weights and measured sampling instants |
-| noise | `bench/noise.sp` | vn_uvrms: `.noise` in each tracking, reset and sharing state, with the gates held at the boost measured by a transient |
+| noise | 57.1 uV (tt), 47.2 uV (ss_cold), 66.8 uV (ff_hot), a `.noise` estimate | at most 120 uV | all | schematic | T |
 | boost | `bench/boost.sp` | boost, pass time and settled fraction of the core's and the smallest tap's gate at 0.525, 0.9 and 1.275 V, and the lag behind a falling input |
-| power | `bench/power.sp` | total_uw: the whole channel with the routed generator's kit cells (`bench/phase_gen_cells.sp`, written by `make phase-cells`) and a kit clock buffer, two frames |
+| power | 94.2 uW with the routed generator's cells and clock buffer; analog part 51.3 uW from the channel bench | at most 150 uW | tt | schematic, routed generator cells | T |
 | model | `bench/model.py` | fits the model's parameters from block runs at the corner, then imd3_dbc, sfdr_single_db, sfdr_core_db and sfdr_agreement_db |
 | logic | `bench/logic.sh` | failures of the self-checking generator and model testbench, unknown_outputs after reset (Icarus) |
 | flow | `bench/flow.py` | the stock ORFS flow of the generator, then setup_slack_ns, hold_slack_ns, route_violations, the clock-gate margins and the phase-fall spread at the slow and fast corners |
@@ -229,19 +236,21 @@ what this needs and calls it):
 
     make check
 
-`make check` runs the channel's and the drawn core's configurations side by side. The last
-landing of `.ci/run` ran past CI's 7200 s; the one before took 6383 s. On 8 cores the channel
-configuration's benches took 5499 s in run Q: the ten response runs (trtol 7, about 50 minutes
-each with ten beside them) held every core for the first 51 minutes, and the three channel runs
-(35 minutes, trtol 1, KLU), the three stress runs (28 minutes), the power run (31 minutes) and
-the model runs followed. The CPU time is about 650 core minutes, over half of it in the
-response runs, so the aim of 30 minutes is not reached. Since run Q the channel configuration
-runs on five cores more than the machine has, so that channel and power runs start beside the
-response runs (two channel runs and the power run did in run R; the stress runs still waited for
-the model runs) and each planted fault gets two cores, and the response bench steps at most
-4 ns outside its grid. `.ci/run` on a clean clone with these changes then took 6446 s (run R),
-within CI's 7200 s by less than a quarter of an hour; the response record is what has to
-shrink next.
+`make check` runs the channel's and the drawn core's configurations side by side. CI's
+limit is 7200 s; the landing after run R took 6664 s. In run T (`.ci/run` on a clean clone,
+8 cores, nothing else running) the whole run took 6885 s: the channel configuration's
+benches 6176 s and its faults 653 s, with the drawn core's configuration (1897 s of benches on
+two slots) beside it. The ten response runs (trtol 7) took 67 to 72 minutes each, and the
+three slots beside them carried the noise and model runs, then the power run and the tt and
+ss_cold channel runs (57 to 60 minutes each); the ff_hot channel run found a slot only
+when the first response run ended, at 67 minutes, and ended at 103, after the three stress
+runs (27 to 29 minutes, from 67 to 71). The machine's own work is about 650 core minutes,
+over half of it in the response runs, so the aim of 30 minutes is far off. Since run T the
+channel configuration takes six slots more than the machine has cores and the drawn core one,
+so that a fourth lane starts the ff_hot channel run beside the response runs; that change has
+not been through a whole `.ci/run` yet. Each whole-channel run holds 1.2 to 1.9 GB, so about
+fifteen at once is what this machine's 23 GB carries, and shortening the response record
+without measuring less was not found (design notes, CI over its time).
 CI ends with SIGNOFF OPEN when only the rows in `signoff/pending` fail, and prints that list.
 
 ## Documents
