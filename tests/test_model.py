@@ -11,17 +11,19 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "bench"
+MODEL = ROOT / "model"
 sys.path.insert(0, str(BENCH))
+sys.path.insert(0, str(MODEL))
 
 import measure  # noqa: E402
 import model_fit  # noqa: E402
 import post_taps  # noqa: E402
 
-spec = importlib.util.spec_from_file_location("model_bench", BENCH / "model.py")
+spec = importlib.util.spec_from_file_location("model_bench", MODEL / "model.py")
 bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
 
-SOURCES = [str(ROOT / "model/channel_model.sv"), str(BENCH / "model_tb.sv")]
+SOURCES = [str(ROOT / "model/channel_model.sv"), str(MODEL / "model_tb.sv")]
 AMPLITUDE = 0.3
 
 needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
@@ -445,7 +447,7 @@ def test_core_deck_keeps_the_fit_tolerance(tmp_path, monkeypatch):
 
 
 def test_fit_decks_hold_one_size_each(tmp_path):
-    template = (BENCH / "model_taps.sp").read_text()
+    template = (MODEL / "model_taps.sp").read_text()
     for size in range(bench.SIZES):
         deck = bench.fit_deck(template, size)
         assert re.findall(r"(?m)^xt(\d+) ", deck) == [str(size)]
@@ -462,7 +464,7 @@ def test_fit_decks_hold_one_size_each(tmp_path):
 
 
 def test_fit_reads_lie_where_the_plates_are_grounded():
-    deck = (BENCH / "model_taps.sp").read_text()
+    deck = (MODEL / "model_taps.sp").read_text()
     delay, width = re.search(r"(?m)^vshr .*pulse\(0 \{vdd\} ([\d.]+)n \S+ \S+ ([\d.]+)n 25n\)",
                              deck).groups()
     rise, fall = float(delay) * 1e-9, (float(delay) + float(width)) * 1e-9

@@ -7,14 +7,15 @@ from pathlib import Path
 
 import numpy as np
 
-BENCH = Path(__file__).resolve().parent
-ROOT = BENCH.parent
-sys.path.insert(0, str(BENCH))
+MODEL = Path(__file__).resolve().parent
+ROOT = MODEL.parent
+sys.path.insert(0, str(ROOT / "bench"))
+sys.path.insert(0, str(MODEL))
 
 import measure  # noqa: E402
 import model_fit  # noqa: E402
 
-SOURCES = [str(ROOT / "model/channel_model.sv"), str(BENCH / "model_tb.sv")]
+SOURCES = [str(ROOT / "model/channel_model.sv"), str(MODEL / "model_tb.sv")]
 TOP = "model_twotone_tb"
 OUTPUT_RATE = 10e6
 

@@ -34,11 +34,11 @@ simulate() {
 
 # the ideal model set is written fresh for every run
 params="$run/ideal.params"
-python3 bench/model_fit.py ideal "$params" || exit 1
+python3 model/model_fit.py ideal "$params" || exit 1
 
 failures=$(simulate logic_tb failures -Plogic_tb.PARAMS="\"$params\"" \
-    rtl/phase_gen.sv model/channel_model.sv bench/logic_tb.sv) || exit 1
-unknown=$(simulate reset_tb unknown_outputs rtl/phase_gen.sv bench/reset_tb.sv) || exit 1
+    rtl/phase_gen.sv model/channel_model.sv tests/rtl/logic_tb.sv) || exit 1
+unknown=$(simulate reset_tb unknown_outputs rtl/phase_gen.sv tests/rtl/reset_tb.sv) || exit 1
 
 echo "$failures"
 echo "$unknown"

@@ -10,9 +10,10 @@ from pathlib import Path
 
 import numpy as np
 
-BENCH = Path(__file__).resolve().parent
-ROOT = BENCH.parent
-sys.path.insert(0, str(BENCH))
+MODEL = Path(__file__).resolve().parent
+ROOT = MODEL.parent
+sys.path.insert(0, str(ROOT / "bench"))
+sys.path.insert(0, str(MODEL))
 
 import measure  # noqa: E402
 import model_fit  # noqa: E402
@@ -198,7 +199,7 @@ def write_fit_deck(folder, header, netlist):
         f"vsn sn vss pwl({pwl((t, 0.9 - v / 2) for t, v in points)})\n"
         f"vunit unit vss pwl({pwl(probe_points())})\n"
         f".include buffer.sp\n")
-    template = (BENCH / "model_taps.sp").read_text()
+    template = (MODEL / "model_taps.sp").read_text()
     template = (template.replace("@HEADER@", header).replace("@NETLIST@", netlist)
                 .replace("@INCLUDES@", circuit_includes(netlist))
                 .replace("@RELTOL@", f"{reltol():g}")
@@ -280,7 +281,7 @@ def run_spice(folder):
 
 
 def run_model(folder, params):
-    sources = [str(ROOT / "model/channel_model.sv"), str(BENCH / "model_tb.sv")]
+    sources = [str(ROOT / "model/channel_model.sv"), str(MODEL / "model_tb.sv")]
     runs = []
     for top in ("model_single_tb", "model_twotone_tb"):
         compiled = folder / f"{top}.vvp"

@@ -185,7 +185,8 @@ their figures and reasons. CI prints that list.
 | tap table | `circuit/taps.sp` | switch width, capacitance and MIM side of every tap, and the estimated loads of a schematic tap |
 | core layout | `layout/core.tcl` | Magic script, written to build/layout/core.gds by `make layout` |
 | channel model | `model/channel_model.sv` | ph[15:0], real vinp, vinn, voutp, voutn; parameter file from the model bench |
-| generator flow | `flow/` | ORFS configuration, constraints and timing script of the phase generator (sky130hd) |
+| model fit | `model/` | the model bench, its fit, its block deck and testbench, and the amplitude sweep |
+| generator flow | `flow/` | ORFS configuration, constraints, timing script and the flow bench of the phase generator (sky130hd) |
 
 The phase generator is a self-correcting one-hot ring that advances on the falling clock
 edge. Each phase is its ring stage gated with the high half of the clock. The reset release
@@ -194,6 +195,9 @@ reset (slot s starts at phase (16 - 4s) mod 16). A high `sync` on a falling edge
 ring with its slot's phase, which keeps four channels in step.
 
 ## Benches
+
+The decks and their post scripts are in `bench/`, the model's fit and testbench in `model/`,
+the logic testbenches beside the other RTL tests in `tests/rtl/`, and the flow bench in `flow/`.
 
 | bench | deck | figures |
 |---|---|---|
@@ -204,9 +208,9 @@ ring with its slot's phase, which keeps four channels in step.
 | noise | 57.1 uV (tt), 47.2 uV (ss_cold), 66.8 uV (ff_hot), a `.noise` estimate | at most 120 uV | all | schematic | T |
 | boost | `bench/boost.sp` | boost, pass time and settled fraction of the core's and the smallest tap's gate at 0.525, 0.9 and 1.275 V, and the lag behind a falling input |
 | power | 94.2 uW with the routed generator's cells and clock buffer; analog part 51.3 uW from the channel bench | at most 150 uW | tt | schematic, routed generator cells | T |
-| model | `bench/model.py` | fits the model's parameters from block runs at the corner, then imd3_dbc, sfdr_single_db, sfdr_core_db and sfdr_agreement_db |
-| logic | `bench/logic.sh` | failures of the self-checking generator and model testbench, unknown_outputs after reset (Icarus) |
-| flow | `bench/flow.py` | the stock ORFS flow of the generator, then setup_slack_ns, hold_slack_ns, route_violations, the clock-gate margins and the phase-fall spread at the slow and fast corners |
+| model | `model/model.py` | fits the model's parameters from block runs at the corner, then imd3_dbc, sfdr_single_db, sfdr_core_db and sfdr_agreement_db |
+| logic | `tests/rtl/logic.sh` | failures of the self-checking generator and model testbench, unknown_outputs after reset (Icarus) |
+| flow | `flow/flow.py` | the stock ORFS flow of the generator, then setup_slack_ns, hold_slack_ns, route_violations, the clock-gate margins and the phase-fall spread at the slow and fast corners |
 
 Every whole-channel bench drives the channel from the generator through dac bridges with
 300 ps edges and kit buffers (`sky130_fd_sc_hd__buf_2`) simulated as transistors. Each phase
