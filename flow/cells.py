@@ -19,6 +19,12 @@ class CellsError(Exception):
     pass
 
 
+class Wiring:
+    def __init__(self):
+        self.capacitance = {}
+        self.resistance = {}
+
+
 def synthesize(json_path, routed=None):
     if routed:
         commands = [
@@ -71,7 +77,78 @@ def net_names(module):
     return names
 
 
-def spice_netlist(design, kit):
+def bit_keys(module):
+    """Every name a net bit goes by in the routed Verilog, as the SPEF spells it unescaped."""
+    keys = {}
+    for table in (module["ports"], module["netnames"]):
+        for name, net in table.items():
+            offset = net.get("offset", 0)
+            bits = net["bits"]
+            for index, bit in enumerate(bits):
+                if not isinstance(bit, int):
+                    continue
+                if len(bits) == 1:
+                    keys[name] = bit
+                else:
+                    position = offset + (len(bits) - 1 - index if net.get("upto") else index)
+                    keys[f"{name}[{position}]"] = bit
+    return keys
+
+
+def read_spef(path):
+    """Total capacitance in fF and summed segment resistance in ohm of every net in a SPEF file."""
+    capacitance_units = {"FF": 1.0, "PF": 1e3, "NF": 1e6}
+    resistance_units = {"OHM": 1.0, "KOHM": 1e3}
+    capacitance_scale = None
+    resistance_scale = 1.0
+    name_map = {}
+    wiring = Wiring()
+    net = section = None
+    for number, raw in enumerate(Path(path).read_text().splitlines(), 1):
+        fields = raw.split("//", 1)[0].split()
+        if not fields:
+            continue
+        word = fields[0]
+        where = f"{path}:{number}"
+        try:
+            if word == "*C_UNIT":
+                capacitance_scale = float(fields[1]) * capacitance_units[fields[2].upper()]
+            elif word == "*R_UNIT":
+                resistance_scale = float(fields[1]) * resistance_units[fields[2].upper()]
+            elif word == "*NAME_MAP":
+                section = "names"
+            elif word in ("*R_NET", "*D_PNET", "*R_PNET"):
+                raise CellsError(f"{where}: {word} is not read, only *D_NET")
+            elif word == "*D_NET":
+                if capacitance_scale is None:
+                    raise CellsError(f"{where}: *D_NET before *C_UNIT")
+                name = fields[1]
+                if name.startswith("*") and name not in name_map:
+                    raise CellsError(f"{where}: {name} is not in the name map")
+                net = name_map.get(name, name).replace("\\", "")
+                if net in wiring.capacitance:
+                    raise CellsError(f"{where}: net {net} appears twice")
+                wiring.capacitance[net] = float(fields[2]) * capacitance_scale
+                wiring.resistance[net] = 0.0
+                section = None
+            elif word == "*RES":
+                section = "res"
+            elif word == "*END":
+                net = section = None
+            elif word.startswith("*") and not word[1:].isdigit():
+                section = None
+            elif section == "names" and len(fields) == 2:
+                name_map[word] = fields[1]
+            elif section == "res" and net is not None:
+                wiring.resistance[net] += float(fields[3]) * resistance_scale
+        except (IndexError, ValueError, KeyError):
+            raise CellsError(f"{where}: cannot read {raw.strip()!r}") from None
+    if not wiring.capacitance:
+        raise CellsError(f"{path}: no *D_NET found")
+    return wiring
+
+
+def spice_netlist(design, kit, wiring=None):
     """Subcircuit phase_gen from a yosys JSON netlist mapped to kit cells."""
     module = design["modules"].get("phase_gen")
     if module is None:
@@ -98,6 +175,24 @@ def spice_netlist(design, kit):
             else:
                 nodes.append(f"open_{index}_{pin.lower()}")
         lines.append(f"x{index} {' '.join(nodes)} {cell['type']}")
+
+    # routed wiring
+    if wiring is not None:
+        keys = bit_keys(module)
+        missing = sorted(net for net in wiring.capacitance if net not in keys)
+        if missing:
+            raise CellsError(f"{len(missing)} SPEF nets are not in the netlist (first: {missing[0]})")
+        wired = {keys[net] for net in wiring.capacitance}
+        connected = {bit for cell in module["cells"].values() for bits in cell["connections"].values()
+                     for bit in bits if isinstance(bit, int)}
+        bare = sorted(names[bit] for bit in connected - wired)
+        if bare:
+            raise CellsError(f"{len(bare)} netlist nets have no SPEF entry (first: {bare[0]})")
+
+        # each net's total, coupling included, goes to vss as one capacitor: every driver carries at
+        # least its routed load, while the series resistance and a neighbour's coupled kick are left out
+        for index, (net, femtofarads) in enumerate(sorted(wiring.capacitance.items())):
+            lines.append(f"cwire{index} {names[keys[net]]} vss {femtofarads:.6g}f")
     lines.append(".ends phase_gen")
     return "\n".join(lines) + "\n"
 
@@ -106,15 +201,30 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--output", type=Path, required=True)
     parser.add_argument("--routed", type=Path, help="gate-level netlist of the routed generator, in place of synthesis")
+    parser.add_argument("--spef", type=Path,
+                        help="parasitics of the routed generator, lumped to vss per net; needs --routed")
     parser.add_argument("--command", default="python3 flow/cells.py", help="command named on the first line")
     args = parser.parse_args()
+
+    wiring = None
+    if args.spef:
+        if not args.routed:
+            raise CellsError("--spef needs --routed")
+        if ROOT / "build" not in args.output.resolve().parents:
+            raise CellsError("a netlist with extracted wiring is written under build/ only")
+        wiring = read_spef(args.spef)
 
     with tempfile.TemporaryDirectory() as folder:
         json_path = Path(folder) / "phase_gen.json"
         synthesize(json_path, args.routed)
         design = json.loads(json_path.read_text())
-    netlist = spice_netlist(design, kit_ports(CELL_NETLIST.read_text()))
+    netlist = spice_netlist(design, kit_ports(CELL_NETLIST.read_text()), wiring)
     source = "the routed generator" if args.routed else "rtl/phase_gen.sv"
+    if wiring is not None:
+        source += f" and {args.spef.name}"
+        net, ohms = max(wiring.resistance.items(), key=lambda item: item[1])
+        print(f"cells: {len(wiring.capacitance)} nets, {sum(wiring.capacitance.values()):.1f} fF of wiring "
+              f"lumped to vss, largest summed resistance {ohms:.1f} ohm ({net}), not modelled", file=sys.stderr)
     args.output.write_text(f"* generated by '{args.command}' from {source}, do not edit\n" + netlist)
 
 

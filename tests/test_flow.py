@@ -174,3 +174,131 @@ def test_spice_netlist_rejects_unknown_cell_constant_and_ports():
 def test_kit_ports_reads_subckt_lines():
     text = ".SUBCKT sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X\nX0 a b c d e\n.ENDS\n"
     assert cells.kit_ports(text) == {"sky130_fd_sc_hd__buf_2": ["A", "VGND", "VNB", "VPB", "VPWR", "X"]}
+
+
+# routed wiring
+
+SPEF = """*SPEF "ieee 1481-1999"
+*DESIGN "phase_gen"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER []
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 KOHM
+
+*NAME_MAP
+*1 clk
+*2 ph[0]
+*3 ring\\[6\\]
+
+*PORTS
+*1 I
+ph[0] O
+
+*D_NET *1 0.0025
+*CONN
+*P *1 I
+*I *7:A I *L 0.0017
+*CAP
+1 *1 0.001
+2 *7:A 0.001
+3 *7:A *2 0.0005
+*RES
+1 *1 *7:A 0.02
+2 *7:A *7:1 0.005
+*END
+
+*D_NET *2 0.0004
+*CONN
+*I *7:X O *D sky130_fd_sc_hd__and2_0
+*CAP
+1 *7:X 0.0004 // to ground
+*END
+
+*D_NET *3 0.001
+*CONN
+*I *7:B I *L 0.0017
+*END
+
+*D_NET slot[0] 0.003
+*END
+"""
+
+
+def write_spef(tmp_path, text):
+    path = tmp_path / "phase_gen.spef"
+    path.write_text(text)
+    return path
+
+
+def test_read_spef_known_answer(tmp_path):
+    wiring = cells.read_spef(write_spef(tmp_path, SPEF))
+    assert wiring.capacitance == pytest.approx({"clk": 2.5, "ph[0]": 0.4, "ring[6]": 1.0, "slot[0]": 3.0})
+    assert wiring.resistance == pytest.approx({"clk": 25.0, "ph[0]": 0.0, "ring[6]": 0.0, "slot[0]": 0.0})
+
+
+def test_read_spef_femtofarad_unit(tmp_path):
+    text = SPEF.replace("*C_UNIT 1 PF", "*C_UNIT 10 FF").replace("*R_UNIT 1 KOHM", "*R_UNIT 1 OHM")
+    wiring = cells.read_spef(write_spef(tmp_path, text))
+    assert wiring.capacitance["clk"] == pytest.approx(0.025)
+    assert wiring.resistance["clk"] == pytest.approx(0.025)
+
+
+@pytest.mark.parametrize("text", [
+    SPEF.replace("*C_UNIT 1 PF\n", ""),
+    SPEF.replace("*C_UNIT 1 PF", "*C_UNIT 1 MF"),
+    SPEF.replace("*3 ring\\[6\\]\n", ""),
+    SPEF.replace("*D_NET slot[0] 0.003", "*D_NET *1 0.003"),
+    SPEF.replace("*D_NET *2 0.0004", "*D_NET *2"),
+    SPEF.replace("1 *1 *7:A 0.02", "1 *1 *7:A twenty"),
+    SPEF.split("*D_NET")[0],
+    "",
+])
+def test_read_spef_rejects_bad_files(tmp_path, text):
+    with pytest.raises(cells.CellsError):
+        cells.read_spef(write_spef(tmp_path, text))
+
+
+def wired(capacitance):
+    wiring = cells.Wiring()
+    wiring.capacitance = dict(capacitance)
+    wiring.resistance = {net: 0.0 for net in capacitance}
+    return wiring
+
+
+def wired_design():
+    # a named net and a bus port as the routed Verilog gives them
+    routed = design()
+    module = routed["modules"]["phase_gen"]
+    module["netnames"]["ring[6]"] = {"bits": [6]}
+    module["ports"]["ph"]["offset"] = 0
+    return routed
+
+
+def test_bit_keys_name_bus_bits_as_spef():
+    keys = cells.bit_keys(wired_design()["modules"]["phase_gen"])
+    assert keys["clk"] == 2
+    assert keys["ph[0]"] == 10 and keys["ph[15]"] == 25
+    assert keys["slot[1]"] == 7
+    assert keys["ring[6]"] == 6
+    upto = {"ports": {"bus": {"bits": [4, 5], "upto": 1, "offset": 2}}, "netnames": {}}
+    assert cells.bit_keys(upto) == {"bus[3]": 4, "bus[2]": 5}
+
+
+def test_spice_netlist_adds_wiring_lines():
+    wiring = wired({"clk": 2.5, "slot[0]": 3.0, "ph[0]": 0.4, "ring[6]": 1.25})
+    lines = cells.spice_netlist(wired_design(), KIT, wiring).splitlines()
+    assert lines[1] == "x0 clk slot0 vss vss vdd vdd ph0 sky130_fd_sc_hd__and2_0"
+    assert lines[2] == "x1 vss vss vdd vdd ring_6_ open_1_lo sky130_fd_sc_hd__conb_1"
+    assert lines[3:] == ["cwire0 clk vss 2.5f", "cwire1 ph0 vss 0.4f", "cwire2 ring_6_ vss 1.25f",
+                         "cwire3 slot0 vss 3f", ".ends phase_gen"]
+    assert cells.spice_netlist(wired_design(), KIT) == "\n".join(lines[:3] + lines[-1:]) + "\n"
+
+
+def test_spice_netlist_rejects_wiring_that_does_not_match():
+    with pytest.raises(cells.CellsError, match="not in the netlist"):
+        cells.spice_netlist(wired_design(), KIT, wired({"clk": 2.5, "slot[0]": 3.0, "ph[0]": 0.4,
+                                                        "ring[6]": 1.25, "net99": 1.0}))
+    with pytest.raises(cells.CellsError, match="no SPEF entry"):
+        cells.spice_netlist(wired_design(), KIT, wired({"clk": 2.5, "slot[0]": 3.0, "ph[0]": 0.4}))
