@@ -14,10 +14,30 @@ TOLERANCES = ".option reltol=1e-4 chgtol=1e-16"
 PROBE = re.compile(r"let stress_(\d+)_(\w\w) = vecmax\(abs\((.*)\)\)$")
 NODE = re.compile(r'v\("?([^")]+)"?\)')
 POWER = ("total_uw", "generator_uw", "channel_uw", "phase_errors")
+PROGRESS = re.compile(r"^progress (\S+) s$", re.MULTILINE)
+PROGRESS_NS = 50
+SUFFIXES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 class StressError(Exception):
     pass
+
+
+def seconds(text):
+    match = re.fullmatch(r"(\d+(?:\.\d*)?(?:e[-+]?\d+)?)([munpf]?)s?", text.lower())
+    if not match:
+        raise StressError(f"bench/power.sp: cannot read the time {text!r}")
+    return float(match[1]) * SUFFIXES[match[2]]
+
+
+def progress_lines(line):
+    """The tran line between stops every PROGRESS_NS, each of which prints the time reached."""
+    stop = seconds(line.split()[2])
+    marks = range(PROGRESS_NS, round(stop * 1e9), PROGRESS_NS)
+    return ([f"stop when time = {mark}n" for mark in marks]
+            + [line, "let reached = time[length(time)-1]", f"while reached < {stop * 0.999:g}",
+               '  echo "progress $&reached s"', "  resume", "  let reached = time[length(time)-1]", "end",
+               'echo "progress $&reached s"'])
 
 
 def compose_deck(work, netlist):
@@ -30,8 +50,9 @@ def compose_deck(work, netlist):
         if line == CELLS_INCLUDE:
             deck.append(f".include {netlist.resolve()}")
         elif line.startswith("tran "):
-            # the progress lines show how far a run of hours has got
-            deck += ["unset norefvalue", f".include {(work / 'save.ctl').resolve()}", line,
+            # signoff's start-up file sets norefvalue, which unset does not clear, so the run pauses
+            # every 50 ns to print how far it has got; the stops leave the time steps unchanged
+            deck += [f".include {(work / 'save.ctl').resolve()}", *progress_lines(line),
                      f".include {(work / 'probes.ctl').resolve()}"]
         elif line == ".option klu":
             # at the default tolerances the trapezoidal rule swings on the cells' 1 fF nodes
@@ -94,6 +115,8 @@ def worst(records, label):
 
 def report(run_log, probes, limit):
     text = Path(run_log).read_text(errors="replace")
+    reached = PROGRESS.findall(text)
+    print(f"simulated_to_ns = {float(reached[-1]) * 1e9:.1f}" if reached else "simulated_to_ns = missing")
     records = measure.read_stress(text)
     nodes = probe_nodes(probes)
 

@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT / "flow"))
 
 import cells  # noqa: E402
 import flow  # noqa: E402
+import generator_stress  # noqa: E402
 
 
 def sta_text(setup=5.0, hold=0.2, antenna=0, margins=None, delays=None, done=True):
@@ -302,3 +303,22 @@ def test_spice_netlist_rejects_wiring_that_does_not_match():
                                                         "ring[6]": 1.25, "net99": 1.0}))
     with pytest.raises(cells.CellsError, match="no SPEF entry"):
         cells.spice_netlist(wired_design(), KIT, wired({"clk": 2.5, "slot[0]": 3.0, "ph[0]": 0.4}))
+
+
+# generator stress deck
+
+def test_seconds_reads_spice_times():
+    assert generator_stress.seconds("1.75u") == pytest.approx(1.75e-6)
+    assert generator_stress.seconds("50p") == pytest.approx(5e-11)
+    assert generator_stress.seconds("2e-9") == pytest.approx(2e-9)
+    with pytest.raises(generator_stress.StressError):
+        generator_stress.seconds("1.75 us")
+
+
+def test_progress_lines_stop_every_50_ns():
+    lines = generator_stress.progress_lines("tran 50p 1.75u 0 1n")
+    assert lines[0] == "stop when time = 50n"
+    assert lines[33] == "stop when time = 1700n"
+    assert lines[34] == "tran 50p 1.75u 0 1n"
+    assert lines[36] == "while reached < 1.74825e-06"
+    assert lines[-1] == 'echo "progress $&reached s"'
