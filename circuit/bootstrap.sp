@@ -4,10 +4,11 @@
 * is divided down by the drawn control wiring (swept 40 to 100 fF with the layout)
 .subckt bootstrap ref gate body top mid ctl phi phib vdd vss k=1 cb=280 cc=50 lr=20 hl=1
 
-* local inverter: the turn-off kick follows phi, not phib, to set the sampling instant; its
-* 2 um pull-down lets the kick fall slowly at turn-on, so ctl never goes below the plate
+* local inverter: the turn-off kick follows phi, not phib. The pull-down is short, because a
+* 2 um one dumped its channel charge on the output as phi fell (-0.28 V at ff_hot) and let
+* the input's slope through the kick pull the output below vss while the switch tracks
 xoffp off phi vdd vdd sky130_fd_pr__pfet_01v8 w={max(0.84,1.6*k)} l=0.15 ad={0.29*max(0.84,1.6*k)} as={0.29*max(0.84,1.6*k)} pd={2*max(0.84,1.6*k)+0.58} ps={2*max(0.84,1.6*k)+0.58}
-xoffn off phi vss vss sky130_fd_pr__nfet_01v8 w={max(0.42,0.8*k)} l=2 ad={0.29*max(0.42,0.8*k)} as={0.29*max(0.42,0.8*k)} pd={2*max(0.42,0.8*k)+0.58} ps={2*max(0.42,0.8*k)+0.58}
+xoffn off phi vss vss sky130_fd_pr__nfet_01v8 w={max(0.42,0.8*k)} l=0.15 ad={0.29*max(0.42,0.8*k)} as={0.29*max(0.42,0.8*k)} pd={2*max(0.42,0.8*k)+0.58} ps={2*max(0.42,0.8*k)+0.58}
 
 * Cb and its chargers
 xcb top body sky130_fd_pr__cap_mim_m3_1 w={sqrt(cb/2)-0.15} l={sqrt(cb/2)-0.15}

@@ -8,7 +8,7 @@
 .subckt core inp inn topp topn ph share vdd vss
 
 xsamp inp inn topp topn botp botn ph share vdd vss gatep gaten cbp cbn midp midn ctlp ctln
-+ bodyp bodyn sampler w=4 cbunit=280 hl=2 bgl=0.4
++ bodyp bodyn sampler w=4 cbunit=280 hl=2 bgl=0.4 dl=3.6
 
 * c7 of 10.43 um (223.9 fF): with the 19.5 fF of the drawn top plate (10.5 fF of fringe to
 * its own bottom plate, 9.0 fF to the rest) it holds the 243.2 fF of the tap table

@@ -2,9 +2,9 @@
 * the two bottom-plate switches
 
 .subckt sampler inp inn topp topn botp botn ph share vdd vss gatep gaten cbp cbn midp midn
-+ ctlp ctln bodyp bodyn w=4 cbunit=560 hl=2 bgl=0.4
++ ctlp ctln bodyp bodyn w=4 cbunit=560 hl=2 bgl=0.4 dl=1
 
-xdrv ph phi phib vdd vss driver k={w/4}
+xdrv ph phi phib vdd vss driver k={w/4} dl={dl}
 
 * one bootstrap per half, each in its own p-well tub. 560 fF of Cb per 4 um of switch holds
 * the boost above 0.8 against the wiring estimated on the boosted nets (280 fF left the

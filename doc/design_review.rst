@@ -228,15 +228,19 @@ results table of the README.
      - The kick capacitor drags the local inverter's output outside the rails (2.263 V at
        ff_hot).
      - serious
-     - Not in this revision: the kick path is changed in the next step.
+     - The local inverter's pull-down is a short device, so neither its channel charge at
+       turn-off nor the input's slope while tracking pulls the output outside the rails by
+       more than 90 mV. Three changes of the kick path itself failed (design notes, Kick path
+       during tracking).
      - ``stress`` bench at every corner, row open (``signoff/pending``)
    * - R26
      - phi and phib undershoot by about 0.11 V at ff_hot, and the generator's cells read up
        to 2.227 V across pins.
      - serious for the stress row
-     - Not in this revision: slow edges, loaded first stages and the filtered local rail
-       come with the kick path.
-     - ``stress`` bench; ``signoff/pending`` (generator_stress)
+     - The drivers' output stages are never smaller than the core's, and the share buffer's
+       pull-up is a quarter of its pull-down. The late copy of the phase still dips, and the
+       filtered local rail has not been tried.
+     - ``stress`` bench; ``signoff/pending`` (stress, generator_stress)
    * - R27
      - The drawn core's boost was 0.73 to 0.79 of vdd, from its boosted-net wiring.
      - serious
@@ -293,7 +297,7 @@ results table of the README.
      - The bottom-plate switches dip below vss when a tap node is pulled down.
      - serious
      - The bottom-plate switches and nodes are in the stress bench's set and its discharged
-       start. The kick path follows in the next step.
+       start.
      - ``stress`` bench (run M)
    * - R35
      - The core bench and the model's fit decks read the top-plate sample.

@@ -1050,3 +1050,122 @@ compared. At tt the attenuation read 41.99 dB at trtol 7 against 42.59 dB at trt
 channel run time), and how much of that difference comes from the small taps' weights has not
 been separated. The response bench stays at trtol 7, which CI's time needs, and its
 attenuation figure carries that error.
+
+Kick path during tracking
+-------------------------
+
+The boost bench with every transistor's terminal stress probed (a copy of the deck outside CI,
+schematic, ff_hot) shows that the local inverter's worst moment is not a turn-off or turn-on
+edge. It is the falling ramp of 0.6 V/ns at the input while the switch tracks. The bottom
+plate follows the input, the pass control is held on the bottom plate, and the kick capacitor
+carries about 30 uA into the inverter's output, which only the 2 um NMOS holds. The output
+falls to -0.286 V and the PMOS reads 2.266 V from drain to source (tap 0), 2.226 V in the
+core. The pass control must
+follow the input while the switch tracks, so a kick capacitor whose rail plate sits on a rail
+in that phase always carries the input's slope into a rail stage.
+
+Three changes of the kick path were tried on that copy of the boost bench, and none was kept:
+
+- No kick capacitor, and an NMOS gated by the switch gate between the pull-up PMOS and the pass
+  control, so the control tracks with nothing on a rail and phi's fall lifts it directly. The
+  inverter left the worst list (the new device read 2.151 V from drain to bulk at start-up),
+  but a rail pull-up cannot lift the control above vdd. The latch completed only at the bottom
+  plate release, and the top gate fell 1.30 to 1.50 ns after the bottom-plate gate at ff_hot
+  against 0.31 to 0.50 ns before.
+- The inverter's NMOS on the bottom plate instead of vss, so its output tracks with the pass
+  control and the tracking current returns to the bottom plate. The inverter left the worst
+  list at ff_hot, but the kick becomes vdd minus the input. At 1.275 V the top gate fell
+  1.38 to 1.51 ns after the bottom-plate gate at ff_hot and 1.94 to 2.18 ns at ss_cold, where
+  the response bench holds tT - tB to 1.5 ns.
+- A floating plate. Devices on the inverter output connect the plate to it at the turn-off
+  edge and, through a second delay of phib, for about 2 ns after turn-on, so the plate is
+  reset near vss once the control has settled and floats while the switch tracks. With NMOS
+  on the output the plate was left at 1.43 V (the delayed phib alone closed too early) or
+  0.22 V (the second delay), and the kick lost a threshold, so the top gate fell 0.96 to
+  1.84 ns after the bottom-plate gate. A PMOS gated by phi passes the full edge and brought
+  the order back to 0.32 to 0.63 ns. But the floating plate follows a moving input: the ramp
+  took it to -0.54 V, 2.52 V across the PMOS's drain junction to its n-well, and after the
+  latch it rose to 2.16 V above vss on the reset device's drain. The inverter output itself
+  stayed within 30 mV of the rails once its NMOS was short.
+
+The kick must step the control by about vdd whatever the input, so the plate has to be near
+vss before the edge and driven from a rail at the edge. A plate that stays on a rail while
+the control tracks carries the input's slope into the rail stage, and a plate that floats
+moves with the input past the rails. The stress bench's input has the same 0.6 V/ns edges
+(0.6 V per side in 1 ns at the reversal), so it would show both. These attempts are dev runs
+of the boost bench copy on the schematic, and the kick path is still the one of run T.
+
+The stress bench's worst device, the output reset bootstrap's inverter, sees a different
+moment. Its waveforms at ff_hot (run U) show
+the output reset bootstrap's inverter output falling to -0.280 V as phir falls, once in each
+of the ten frames: the 2 um NMOS dumps its channel charge on the output before the PMOS has
+turned on. Both moments come from that long pull-down, so it is now a 0.15 um device of the
+same width. This is a size change, not the change of the kick path that the budget asks:
+the rail plate still follows the pass control, but the inverter now holds it within 90 mV
+of the rails (2.067 V on the reset bootstrap's inverter, 2.059 V on the core's, stress bench
+at ff_hot, run U). At turn-on the pass control stays at or above 0.14 V, so the short device
+does not bring back the control below ground that the long one was drawn for.
+
+The short pull-down lets the kick start about 0.1 ns earlier at every corner, which took
+the core's sampling order to 218, 249 and 301 ps at ff_hot, tt and ss_cold (boost bench),
+against 309, 353 and 417 ps before. A load on the late copy of the phase that grew with the
+switch in every tap (xd1c 0.9 um per um of switch) gave the order back but widened the
+instants' spread at tt to 30.97 to 32.60 ps rms (response bench, three mismatch samples),
+because it moved the large taps against the small ones. Only the core carries the larger
+load now (xd1c 3.6 um wide), which gives 313, 374 and 527 ps, and moves tap 7, which sampled
+88 to 106 ps early at ss_cold, towards the wired taps.
+
+The same probes show a second group of kicked rail nodes. The bottom-plate nor's output rose
+to 2.173 V in the stress bench at ff_hot as the share signal rose, coupled through the 0.4 um
+series PMOS before the short NMOS discharged it (2.196 V for tap 0 in the boost bench). The
+share buffer's pull-up is now a quarter of the pull-down (0.84 um), so share rises more
+slowly and the nor output stays at 2.094 V. A slower fall as well (0.84 um pull-down) changed
+nothing and was taken back. The worst device of the stress bench is now tap 0's nor: its
+output falls to -0.172 V as ph0 falls from the generator in about 0.1 ns, once a frame,
+because the turning-off input NMOS and the series PMOS couple the edge onto a node that only
+the minimum inverter of tap 0 loads (2.1519 V on that inverter's PMOS, gate to source).
+
+The drivers' rail devices are kicked the same way. Phib dipped to -0.109 V when the phi
+side's nor output fell, through the two devices of that nor that phib gates, against the
+small taps' 0.42 um output NMOS. The output stages of every driver are now at least the
+core's (1.6 um PMOS, 0.8 um NMOS): in the boost bench at ff_hot tap 0's phib side reads
+2.048 V against 2.089 V, and at ss_cold the response bench moved little with that change
+alone (instants 33.22 to 37.07 ps rms, open delay 1.204 to 1.361 ns, attenuation 41.21 to
+42.31 dB, three mismatch samples, run U). The late copy of the phase (phx) still falls to
+-0.107 V when the phase rises, because the input nor's output falls fast and couples through
+the 1.68 um PMOS gated by phx while only the minimum NMOS of the second inverter holds it; it
+sets the 2.087 V of the drivers in the stress bench. A load on phx large against that
+Miller capacitance would also delay the late copy's fall, which moves the top switches'
+opening against the 1.5 ns limit on tT - tB.
+
+With these changes, and the late-copy load that grew with the switch, the stress bench at
+ff_hot read 2.1519 V (run U) against 2.2612 V in run T, and its rail maximum 2.0813 V. With
+the load on the core alone, the response bench reads, with three mismatch samples (run U):
+
+=============================  ===============  ===============  ===============  =======
+figure                         tt               ss_cold          ff_hot           limit
+=============================  ===============  ===============  ===============  =======
+instant_spread (ps rms)        25.22 to 26.54   29.98 to 34.10   22.93 to 24.86   30
+instant_spread_max (ps)        56.19 to 67.97   59.84 to 97.16   50.17 to 53.66   100
+open_delay (ns)                0.835 to 0.951   1.123 to 1.291   0.674 to 0.763   1.5
+attenuation (dB)               40.60 to 41.79   38.99 to 42.04   40.23 to 41.09   38
+=============================  ===============  ===============  ===============  =======
+
+The rms spread at ss_cold is still above its limit in two of the three samples, and the
+first sample's attenuation at ss_cold lies within 1 dB of the 38 dB limit (41.40 dB in run T).
+The extracted core, drawn with the short pull-down and the 3.6 um late-copy load, reads
+87.3 to 89.0 dB of core SFDR at tt (three mismatch samples, run U), against 79.8 to 80.2 dB
+in run T. At ss_cold it still gives no figure, with the top gate 0.79 to 0.88 V above its tap
+node when the plates are grounded. The model bench at tt reads 2.817 dB of model agreement
+(model 95.65 dB, core 92.83 dB) against the 3 dB limit, and imd3 84.2 dBc. The boosted-well
+fault on a patched copy still leaves the core SFDR at 67.3 to 67.9 dB (tt), 68.5 to
+69.0 dB (ss_cold) and 75.0 to 78.1 dB (ff_hot), above 62 dB.
+
+The boosted maximum itself cannot reach 1.93 V at ff_hot with the present definition. A
+device counts as boosted when any of its terminals ever exceeds vdd by 50 mV, and its worst
+pair is taken over the whole run. Cb is charged to the full supply in the off phase, with the
+switch gate on vss, so the top-plate charger, the latch PMOS and the bypass inverter read
+1.98 V from gate to source at ff_hot there, while the same devices are boosted in the
+tracking phase. Only their stress while boosted can be held to a times vdd, and the bench
+would need the pair voltage at the instants when a terminal is above the supply to show it.
+The stress row stays in ``signoff/pending``.

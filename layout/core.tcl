@@ -2,7 +2,7 @@
 # xcb and xcc in fF, xc7 as its side. xplate is the sampler's xbotp and xbotn, since the
 # bootstrap already has an xbot.
 array set size {
-    xd1p  {pfet_01v8 0.84 0.15}  xd1n  {nfet_01v8 0.42 0.15}  xd1c {nfet_01v8 1 1}
+    xd1p  {pfet_01v8 0.84 0.15}  xd1n  {nfet_01v8 0.42 0.15}  xd1c {nfet_01v8 3.6 1}
     xd2p  {pfet_01v8 0.84 0.15}  xd2n  {nfet_01v8 0.42 0.15}
     xinp1 {pfet_01v8 1.68 0.15}  xinp2 {pfet_01v8 1.68 0.15}
     xinn1 {nfet_01v8 0.42 0.15}  xinn2 {nfet_01v8 0.42 0.15}
@@ -14,7 +14,7 @@ array set size {
     xn2n1 {nfet_01v8 0.84 0.15}  xn2n2 {nfet_01v8 0.84 0.15}
     xb3p  {pfet_01v8 1.68 0.15}  xb3n  {nfet_01v8 0.84 0.15}
     xb4p  {pfet_01v8 1.6 0.15}   xb4n  {nfet_01v8 0.8 0.15}
-    xoffp {pfet_01v8 1.6 0.15}   xoffn {nfet_01v8 0.8 2}
+    xoffp {pfet_01v8 1.6 0.15}   xoffn {nfet_01v8 0.8 0.15}
     xchg  {pfet_01v8_hvt 0.42 0.15}  xin {nfet_01v8_lvt 3 0.15}
     xbot  {nfet_01v8 0.5 0.15}   xpass {pfet_01v8 2 0.15}
     xbyp  {pfet_01v8 2 0.15}     xret  {nfet_01v8 0.5 0.3}
