@@ -138,12 +138,12 @@ phase-delays:
 
 # terminal stress of every transistor in the power bench at ff_hot, on the routed generator with
 # its wiring lumped per net and at the tolerances at which the integrator converges; it runs for
-# hours outside CI and writes under build/ only, as the extracted netlist is never committed;
-# signoff judges the power row at ff_hot as well and fails the run on a miss there, so its exit
-# status is ignored and the report fails instead on a log without stress lines
+# hours outside CI and writes under build/ only, as the extracted netlist is never committed.
+# signoff also judges the power row at ff_hot and stops make on a miss there, after the run has
+# written every stress line; generator-stress-report then reads them
 ROUTED := build/flow/results/sky130hd/phase_gen/base
 GENERATOR_STRESS ?= build/generator_stress
-.PHONY: generator-stress
+.PHONY: generator-stress generator-stress-report
 
 $(ROUTED)/6_final.spef:
 	flow/run.sh build/flow
@@ -156,7 +156,10 @@ generator-stress: $(ROUTED)/6_final.spef
 	    --netlist $(GENERATOR_STRESS)/phase_gen_wired.sp
 	python3 bench/stress_probes.py circuit/core.sp --deck $(GENERATOR_STRESS)/power.sp \
 	    --output $(GENERATOR_STRESS)/probes.ctl --save-output $(GENERATOR_STRESS)/save.ctl
-	-signoff sim $(GENERATOR_STRESS)/channel.toml power --corner ff_hot --out $(GENERATOR_STRESS)/run
+	signoff sim $(GENERATOR_STRESS)/channel.toml power --corner ff_hot --out $(GENERATOR_STRESS)/run
+	$(MAKE) generator-stress-report
+
+generator-stress-report:
 	python3 flow/generator_stress.py report $(GENERATOR_STRESS)/run/spec/power/ff_hot/run.log \
 	    --probes $(GENERATOR_STRESS)/probes.ctl
 

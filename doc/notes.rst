@@ -432,6 +432,31 @@ generator's extracted netlist would show how much of that remains. The total pow
 is 118.3 uW in the converged run. These runs were made once outside CI on copies of the power
 deck at ff_hot, and the item stays in ``signoff/pending``.
 
+Generator cells with routed wiring
+----------------------------------
+
+``make generator-stress`` runs the power deck once at ff_hot on the routed generator, with each
+of its 109 nets carrying the flow's extracted capacitance lumped to vss (252.8 fF in all, 62 fF
+of it on clock nets; wire resistance left out), at reltol 1e-4 and chgtol 1e-16 as above.
+``make generator-stress-report`` reads the run. The run of this session (run U, circuit as
+committed before the short inverter pull-down and the drivers' larger output stages, 59 min of
+transient and 11 min of probes) simulated the whole 1.75 us and reads:
+
+==================================  ===========  =================================================
+figure                              value (V)    worst device
+==================================  ===========  =================================================
+across cell pins                    2.1924       an o21ai_0 output rising 0.21 V above vdd
+inner node, generator worst         2.4020       a dlygate4sd3_1 inner node near -0.42 V
+clock buffer                        2.0391       clkbuf output against vss
+drivers                             2.0859       phib about 0.11 V below vss (tap 1)
+==================================  ===========  =================================================
+
+1144 of the 1171 generator and clock-buffer transistors still exceed 1.98 V, against 1150 on
+the bare cells, and the figures moved by 3 to 35 mV. The wiring capacitance is small against
+the cells' own, so the kicks stay; the cells would need the filtered local rail or a slower
+clock edge, and the kit's cells are used as they are. The deck's total power at ff_hot is
+154.2 uW (generator 68.4 uW).
+
 Routed phase offsets in the channel benches
 -------------------------------------------
 
