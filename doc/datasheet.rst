@@ -101,101 +101,101 @@ estimated wire loads, with the phase generator running in Icarus.
      - source
      - run
    * - channel SFDR (function, function_typical)
-     - 79.5 dB (tt), 81.6 dB (ss_cold), 71.0 dB (ff_hot)
+     - 81.5 dB (tt), 74.2 dB (ss_cold), 75.1 dB (ff_hot)
      - at least 60 dB, 62 dB at tt
      - all
      - schematic
-     - T
+     - V
    * - core SFDR, drawn core
-     - 79.8 to 80.2 dB (tt), 100.1 to 102.8 dB (ff_hot), three mismatch samples at reltol 1e-5; no figure at ss_cold, where the top gate still stands 0.56 to 0.67 V above the tap when the plates are grounded; not met
+     - 87.3 to 89.0 dB (tt), 92.5 to 112.7 dB (ff_hot), three mismatch samples at reltol 1e-5; no figure at ss_cold, where the top gate still stands 0.79 to 0.88 V above the tap when the plates are grounded; not met
      - at least 62 dB
      - all
      - extracted
-     - T
+     - V
    * - core SFDR in the channel configuration
-     - 92.0 to 94.4 dB (tt), 75.2 to 83.1 dB (ss_cold), 71.0 to 72.8 dB (ff_hot), three mismatch samples at reltol 1e-5
+     - 90.7 to 92.0 dB (tt), 102.5 to 104.9 dB (ss_cold), 91.0 to 91.4 dB (ff_hot), three mismatch samples at reltol 1e-5
      - at least 62 dB
      - all
      - schematic
-     - T
+     - V
    * - core SFDR stretch
-     - 99.4 dB
+     - 98.4 dB
      - at least 70 dB
      - tt
      - schematic
-     - T
+     - V
    * - attenuation, 9 to 11 MHz against 1 MHz
-     - 41.39 to 42.83 dB (tt), 41.40 to 42.04 dB (ss_cold), 40.29 to 41.53 dB (ff_hot), three mismatch samples, trtol 7
+     - 40.60 to 41.79 dB (tt), 38.99 to 42.04 dB (ss_cold), 40.23 to 41.09 dB (ff_hot), three mismatch samples, trtol 7
      - at least 38 dB
      - all, 3 mismatch samples
      - schematic
-     - T
+     - V
    * - -3 dB bandwidth against 1.7217 MHz
-     - +0.195%
+     - -0.655%
      - within 5%
      - tt
      - schematic
-     - T
+     - V
    * - output noise, differential (a ``.noise`` estimate of the sampled kT/C)
-     - 57.1 uV (tt), 47.2 uV (ss_cold), 66.8 uV (ff_hot)
+     - 57.1 uV (tt), 47.1 uV (ss_cold), 66.8 uV (ff_hot)
      - at most 120 uV
      - all
      - schematic
-     - T
+     - V
    * - two-tone IMD3, 0.9 and 1.1 MHz, 0.6 Vppd each
-     - 92.7 dBc (tt), 82.4 dBc (ss_cold), 79.1 dBc (ff_hot)
+     - 84.2 dBc (tt), 78.8 dBc (ss_cold), 86.7 dBc (ff_hot)
      - at least 60 dBc
      - all
      - model
-     - T
+     - V
    * - model against core, single-tap SFDR
-     - 2.38 dB (model 103.1 dB, core 100.7 dB)
+     - 2.82 dB (model 95.7 dB, core 92.8 dB)
      - at most 3 dB
      - tt
      - model and schematic
-     - T
+     - V
    * - power, channel with generator and clock buffer
-     - 94.2 uW in all; analog part 51.3 uW
+     - 95.6 uW in all; analog part 49.0 uW
      - at most 150 uW
      - tt
      - schematic, routed generator cells
-     - T
+     - V
    * - largest terminal voltage of any transistor
-     - 2.2612 V (ff_hot), 2.1013 V (tt), 1.9519 V (ss_cold), not met
+     - 2.1519 V (ff_hot), 2.0349 V (tt), 1.9475 V (ss_cold), not met
      - at most 1.98 V
      - all
      - schematic
-     - T
+     - V
    * - sampling order, bottom plate ahead of top switch
-     - 353 ps (tt), 417 ps (ss_cold), 309 ps (ff_hot)
+     - 374 ps (tt), 527 ps (ss_cold), 313 ps (ff_hot)
      - at least 300 ps
      - all
      - schematic
-     - T
+     - V
    * - effective instants, rms and largest spread
-     - 23.96 to 25.88 and 49.01 to 62.86 ps (tt), 33.03 to 38.29 and 83.08 to 98.32 ps (ss_cold), 21.21 to 23.50 and 44.42 to 50.58 ps (ff_hot), three mismatch samples; the rms not met at ss_cold
+     - 25.22 to 26.54 and 56.19 to 67.97 ps (tt), 29.98 to 34.10 and 59.84 to 97.16 ps (ss_cold), 22.93 to 24.86 and 50.17 to 53.66 ps (ff_hot), three mismatch samples; the rms not met at ss_cold
      - at most 30 and 100 ps
      - all, 3 mismatch samples
      - schematic
-     - T
+     - V
    * - delay from bottom-plate opening to top-switch opening
-     - 0.917 to 1.029 ns (tt), 1.216 to 1.377 ns (ss_cold), 0.746 to 0.834 ns (ff_hot), three mismatch samples
+     - 0.835 to 0.951 ns (tt), 1.123 to 1.291 ns (ss_cold), 0.674 to 0.763 ns (ff_hot), three mismatch samples
      - at most 1.5 ns
      - all, 3 mismatch samples
      - schematic
-     - T
+     - V
    * - generator logic bench and reset test
      - 0 failures, 0 unknown outputs
      - 0
      - none (RTL)
      - Icarus
-     - T
+     - V
    * - routed generator, setup and hold slack, violations
      - 5.724 ns, 0.164 ns, 0
      - at least 0 ns, at least 0 ns, 0
      - ss_n40C_1v60 and ff_100C_1v95, 5% derate
      - routed
-     - T
+     - V
 
 The stress row, the effective-instant rms at ss_cold and the drawn core's SFDR at ss_cold are not met. They stand with their figures in
 ``signoff/pending``, which also lists the other open items. The channel's benches simulate
@@ -205,7 +205,7 @@ Output
 ------
 
 The differential DC gain is just under 0.5, set by CFIR / (CFIR + CADC + Cout) with
-CADC = CFIR = 1998.4 fF. The output common mode is 0.743 V at tt, 0.728 V at ss_cold and 0.756 V at ff_hot (run T),
+CADC = CFIR = 1998.4 fF. The output common mode is 0.762 V at tt, 0.746 V at ss_cold and 0.781 V at ff_hot (run V),
 below the input's 0.9 V, because each output bootstrap's bottom-plate net is charged
 from its output at every sharing phase. The ADC must accept that common mode.
 
@@ -218,14 +218,14 @@ Power by block
    * - block
      - power at tt (uW)
    * - samplers, drivers, bootstraps and share (analog supply)
-     - 51.5
+     - 50.3
    * - phase generator with its clock tree, and the clock buffer
-     - 42.7
+     - 45.2
    * - total
-     - 94.2
+     - 95.6
 
-The figures come from the power bench in run T, two frames after settling with a 1.2 Vppd
-tone. The channel bench reads 51.3 uW on the analog supply over sixteen frames (run T).
+The figures come from the power bench in run V, two frames after settling with a 1.2 Vppd
+tone. The channel bench reads 49.0 uW on the analog supply over sixteen frames (run V).
 The kit's standard-cell netlists carry no diffusion areas and the deck has no wire
 capacitance on the generator, so the generator's share is an underestimate.
 

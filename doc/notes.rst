@@ -1186,6 +1186,13 @@ node when the plates are grounded. The model bench at tt reads 2.817 dB of model
 fault on a patched copy still leaves the core SFDR at 67.3 to 67.9 dB (tt), 68.5 to
 69.0 dB (ss_cold) and 75.0 to 78.1 dB (ff_hot), above 62 dB.
 
+Run V (``.ci/run`` on this revision) repeats these figures and adds the channel bench. Its
+SFDR is 81.5, 74.2 and 75.1 dB at tt, ss_cold and ff_hot (79.5, 81.6 and 71.0 dB in run T).
+The outputs now step by 3.4 to 5.8 mV in common mode as the ph15 switches open, against 0.74
+to 1.08 mV in run T, and the output common mode rose to 0.762 V at tt (0.743 V). Both the
+short pull-down, which speeds the output bootstraps' turn-off, and the slower share rise
+changed at once, and the two have not been separated.
+
 The boosted maximum itself cannot reach 1.93 V at ff_hot with the present definition. A
 device counts as boosted when any of its terminals ever exceeds vdd by 50 mV, and its worst
 pair is taken over the whole run. Cb is charged to the full supply in the off phase, with the

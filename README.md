@@ -48,33 +48,34 @@ under ngspice. Each figure names its run, listed below the table. The datasheet
 
 | row | figure | limit | corner | source | run |
 |---|---|---|---|---|---|
-| function_typical | channel SFDR 79.5 dB | at least 62 dB | tt | schematic | T |
-| function | 79.5 dB (tt), 81.6 dB (ss_cold), 71.0 dB (ff_hot) | at least 60 dB | all | schematic | T |
-| core_sfdr (channel) | 92.0 to 94.4 dB (tt), 75.2 to 83.1 dB (ss_cold), 71.0 to 72.8 dB (ff_hot), three mismatch samples, reltol 1e-5 | at least 62 dB | all | schematic | T |
-| core_sfdr (drawn core) | 79.8 to 80.2 dB (tt), 100.1 to 102.8 dB (ff_hot), three mismatch samples, reltol 1e-5; no figure at ss_cold, where the top gate still stands 0.56 to 0.67 V above the tap when the plates are grounded; missed | at least 62 dB | all | extracted | T |
-| core_sfdr_stretch | 99.4 dB at reltol 1e-5 | at least 70 dB (stretch) | tt | schematic | T |
-| attenuation | 41.39 to 42.83 dB (tt), 41.40 to 42.04 dB (ss_cold), 40.29 to 41.53 dB (ff_hot), three mismatch samples, trtol 7 | at least 38 dB | all, 3 mismatch samples | schematic | T |
-| bandwidth | +0.195% against 1.7217 MHz | within 5% | tt | schematic | T |
-| noise | 57.1 uV (tt), 47.2 uV (ss_cold), 66.8 uV (ff_hot), a `.noise` estimate | at most 120 uV | all | schematic | T |
-| stress | 2.2612 V (ff_hot), 2.1013 V (tt), 1.9519 V (ss_cold); missed | at most 1.98 V | all | schematic | T |
-| power | 94.2 uW with the routed generator's cells and clock buffer; analog part 51.3 uW from the channel bench | at most 150 uW | tt | schematic, routed generator cells | T |
-| imd3 | 92.7 dBc (tt), 82.4 dBc (ss_cold), 79.1 dBc (ff_hot) | at least 60 dBc | all | model | T |
-| model_agreement | 2.38 dB (model 103.1 dB, core 100.7 dB) | at most 3 dB | tt | model against schematic | T |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 | | Icarus | T |
-| flow_setup, flow_hold, flow_route | 5.724 ns, 0.164 ns, 0 violations | at least 0, at least 0, 0 | ss and ff libraries, 5% derate | routed | T |
-| boost rows (own) | core 0.835 to 0.908, tap 0 0.817 to 0.885; pass within 1.61 ns; 99.8% settled at mid-phase or better | 0.8 to 0.95, 2 ns, 1% | all | schematic | T |
-| sampling_order (own) | 353 ps (tt), 417 ps (ss_cold), 309 ps (ff_hot) | at least 300 ps | all | schematic | T |
-| instant_spread, instant_spread_max (own) | 23.96 to 25.88 and 49.01 to 62.86 ps (tt), 33.03 to 38.29 and 83.08 to 98.32 ps (ss_cold), 21.21 to 23.50 and 44.42 to 50.58 ps (ff_hot), three mismatch samples; rms missed at ss_cold | at most 30 and 100 ps | all, 3 mismatch samples | schematic | T |
-| open_delay (own) | 0.917 to 1.029 ns (tt), 1.216 to 1.377 ns (ss_cold), 0.746 to 0.834 ns (ff_hot), three mismatch samples | at most 1.5 ns | all, 3 mismatch samples | schematic | T |
-| output_cm (own, stretch) | 0.743 V (tt), 0.728 V (ss_cold), 0.756 V (ff_hot) | none | all | schematic | T |
-| stress_boosted (own, stretch) | 2.2612 V (ff_hot) | 1.93 V, the architecture's budget | all | schematic | T |
+| function_typical | channel SFDR 81.5 dB | at least 62 dB | tt | schematic | V |
+| function | 81.5 dB (tt), 74.2 dB (ss_cold), 75.1 dB (ff_hot) | at least 60 dB | all | schematic | V |
+| core_sfdr (channel) | 90.7 to 92.0 dB (tt), 102.5 to 104.9 dB (ss_cold), 91.0 to 91.4 dB (ff_hot), three mismatch samples, reltol 1e-5 | at least 62 dB | all | schematic | V |
+| core_sfdr (drawn core) | 87.3 to 89.0 dB (tt), 92.5 to 112.7 dB (ff_hot), three mismatch samples, reltol 1e-5; no figure at ss_cold, where the top gate still stands 0.79 to 0.88 V above the tap when the plates are grounded; missed | at least 62 dB | all | extracted | V |
+| core_sfdr_stretch | 98.4 dB at reltol 1e-5 | at least 70 dB (stretch) | tt | schematic | V |
+| attenuation | 40.60 to 41.79 dB (tt), 38.99 to 42.04 dB (ss_cold), 40.23 to 41.09 dB (ff_hot), three mismatch samples, trtol 7 | at least 38 dB | all, 3 mismatch samples | schematic | V |
+| bandwidth | -0.655% against 1.7217 MHz | within 5% | tt | schematic | V |
+| noise | 57.1 uV (tt), 47.1 uV (ss_cold), 66.8 uV (ff_hot), a `.noise` estimate | at most 120 uV | all | schematic | V |
+| stress | 2.1519 V (ff_hot), 2.0349 V (tt), 1.9475 V (ss_cold); missed | at most 1.98 V | all | schematic | V |
+| power | 95.6 uW with the routed generator's cells and clock buffer; analog part 49.0 uW from the channel bench | at most 150 uW | tt | schematic, routed generator cells | V |
+| imd3 | 84.2 dBc (tt), 78.8 dBc (ss_cold), 86.7 dBc (ff_hot) | at least 60 dBc | all | model | V |
+| model_agreement | 2.82 dB (model 95.7 dB, core 92.8 dB) | at most 3 dB | tt | model against schematic | V |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 | | Icarus | V |
+| flow_setup, flow_hold, flow_route | 5.724 ns, 0.164 ns, 0 violations | at least 0, at least 0, 0 | ss and ff libraries, 5% derate | routed | V |
+| boost rows (own) | core 0.828 to 0.913, tap 0 0.815 to 0.894; pass within 1.22 ns; 99.97% settled at mid-phase or better | 0.8 to 0.95, 2 ns, 1% | all | schematic | V |
+| sampling_order (own) | 374 ps (tt), 527 ps (ss_cold), 313 ps (ff_hot) | at least 300 ps | all | schematic | V |
+| instant_spread, instant_spread_max (own) | 25.22 to 26.54 and 56.19 to 67.97 ps (tt), 29.98 to 34.10 and 59.84 to 97.16 ps (ss_cold), 22.93 to 24.86 and 50.17 to 53.66 ps (ff_hot), three mismatch samples; rms missed at ss_cold | at most 30 and 100 ps | all, 3 mismatch samples | schematic | V |
+| open_delay (own) | 0.835 to 0.951 ns (tt), 1.123 to 1.291 ns (ss_cold), 0.674 to 0.763 ns (ff_hot), three mismatch samples | at most 1.5 ns | all, 3 mismatch samples | schematic | V |
+| output_cm (own, stretch) | 0.762 V (tt), 0.746 V (ss_cold), 0.781 V (ff_hot) | none | all | schematic | V |
+| stress_boosted (own, stretch) | 2.1519 V (ff_hot), 2.0349 V (tt), 1.9475 V (ss_cold) | 1.93 V, the architecture's budget | all | schematic | V |
 
-The output common mode, which the ADC must accept, is 0.743 V at tt, 0.728 V at ss_cold and
-0.756 V at ff_hot (run T). It sits below the 0.9 V input common mode because each output
+The output common mode, which the ADC must accept, is 0.762 V at tt, 0.746 V at ss_cold and
+0.781 V at ff_hot (run V). It sits below the 0.9 V input common mode because each output
 bootstrap's bottom-plate net is charged from its output at every sharing phase. The outputs
-step by 0.74 to 0.77 mV (tt), 1.05 to 1.08 mV (ss_cold) and 0.84 to 0.88 mV (ff_hot) as the
-ph15 switches open (run T). The
-differential DC gain is just under 0.5.
+step by 3.60 to 3.64 mV (tt), 5.71 to 5.75 mV (ss_cold) and 3.43 to 3.49 mV (ff_hot) as the
+ph15 switches open (run V), in common mode; they stepped by 0.74 to 1.08 mV in run T, before
+the short inverter pull-down and the slower share rise. The differential DC gain is just
+under 0.5.
 
 The drawn core (tap 7 sampler with its bottom-plate switches and their gate driver, its phase
 driver and the C7 pair) covers 8638.7 um2 and carries 714.2 fF of extracted wiring
@@ -160,10 +161,23 @@ Runs:
   fault a listed miss) and for the drawn core (DRC, LVS and extraction pass, the MIM fault
   caught, core_sfdr open at ss_cold); 6885 s in all. The figures of every single-bench run
   of S that it repeats (response, core, model and boost benches, the drawn core's core bench) came out the same.
+- U: on 2026-12-25 (later session), `signoff sim` of single benches on the working revisions
+  with the short inverter pull-down: stress at ff_hot, response with mismatch at every
+  corner, boost at every corner, model at tt, the drawn core's core bench at tt and ss_cold,
+  the n-well fault's core runs on a patched copy at every corner, copies of the boost bench
+  with every transistor's stress probed, waveforms of the stress deck, and `make
+  generator-stress` on revision 1e0cb20 (design notes: Kick path during tracking, Generator
+  cells with routed wiring).
+- V: `.ci/run` on a clean clone with an empty HOME of revision 9e91856, 2026-12-25, on 8
+  cores with nothing else running: tests passed, SIGNOFF OPEN
+  for the channel (only rows in `signoff/pending` open; four of five faults caught, the n-well
+  fault a listed miss) and for the drawn core (DRC, LVS and extraction pass, the MIM fault
+  caught, core_sfdr open at ss_cold); 2470 s in all. Its response, boost, model and drawn-core
+  figures repeat those of the same benches in U.
 
 `make channel` runs the whole channel at tt and prints nothing until the run ends, about
 46 minutes later on this machine beside four other simulations. `make tap-breakdown`, `make crossings`, `make
-model-sweep` and `make plots` run benches and scripts that CI does not run; their results are
+model-sweep`, `make generator-stress` and `make plots` run benches and scripts that CI does not run; their results are
 in the design notes.
 
 Rows that are not met, and parts that are not built yet, stand in `signoff/pending` with
@@ -203,11 +217,11 @@ the logic testbenches beside the other RTL tests in `tests/rtl/`, and the flow b
 |---|---|---|
 | core | `bench/core.sp` | sfdr_db: tap 7 as a track and hold at 40 MS/s, 0.9375 MHz at 1.2 Vppd, 128 samples |
 | channel | `bench/channel.sp` | sfdr_db: 16 decimated outputs of a 468.75 kHz tone at 1.2 Vppd after two settling frames; power_uw: analog supply |
-| stress | 2.2612 V (ff_hot), 2.1013 V (tt), 1.9519 V (ss_cold); missed | at most 1.98 V | all | schematic | T |
+| stress | `bench/stress.sp` | vmax_v, vmax_boosted_v, vmax_rail_v and the worst device, from discharged taps and outputs through full-scale, reversal and 1.5 Vppd overload inputs |
 | response | `bench/response.sp` | atten_db, bw_error_pct: one step per frame on each tap in turn, weights and measured sampling instants |
-| noise | 57.1 uV (tt), 47.2 uV (ss_cold), 66.8 uV (ff_hot), a `.noise` estimate | at most 120 uV | all | schematic | T |
+| noise | `bench/noise.sp` | vn_uvrms: `.noise` in each tracking, reset and sharing state, with the gates held at the boost measured by a transient |
 | boost | `bench/boost.sp` | boost, pass time and settled fraction of the core's and the smallest tap's gate at 0.525, 0.9 and 1.275 V, and the lag behind a falling input |
-| power | 94.2 uW with the routed generator's cells and clock buffer; analog part 51.3 uW from the channel bench | at most 150 uW | tt | schematic, routed generator cells | T |
+| power | `bench/power.sp` | total_uw: the whole channel with the routed generator's kit cells (`bench/phase_gen_cells.sp`, written by `make phase-cells`) and a kit clock buffer, two frames |
 | model | `model/model.py` | fits the model's parameters from block runs at the corner, then imd3_dbc, sfdr_single_db, sfdr_core_db and sfdr_agreement_db |
 | logic | `tests/rtl/logic.sh` | failures of the self-checking generator and model testbench, unknown_outputs after reset (Icarus) |
 | flow | `flow/flow.py` | the stock ORFS flow of the generator, then setup_slack_ns, hold_slack_ns, route_violations, the clock-gate margins and the phase-fall spread at the slow and fast corners |
@@ -252,7 +266,11 @@ runs (27 to 29 minutes, from 67 to 71). The machine's own work is about 650 core
 over half of it in the response runs, so the aim of 30 minutes is far off. Since run T the
 channel configuration takes six slots more than the machine has cores and the drawn core one,
 so that a fourth lane starts the ff_hot channel run beside the response runs; that change has
-not been through a whole `.ci/run` yet. Each whole-channel run holds 1.2 to 1.9 GB, so about
+been through run V (`.ci/run` on a clean clone of 9e91856, 8 cores, nothing else
+running), which took 2470 s in all: the channel configuration's benches 2106 s and its
+faults 334 s. Its response runs took about 25 minutes each, as the single-bench response
+runs of run U did with the short inverter pull-down; why they are so much shorter than in
+run T has not been separated. Each whole-channel run holds 1.2 to 1.9 GB, so about
 fifteen at once is what this machine's 23 GB carries, and shortening the response record
 without measuring less was not found (design notes, CI over its time).
 CI ends with SIGNOFF OPEN when only the rows in `signoff/pending` fail, and prints that list.
