@@ -7,6 +7,9 @@
 
 .subckt core inp inn topp topn ph share vdd vss
 
+* a 3.6 um late-copy load, against the taps' 1 um, keeps its top switch 300 ps behind its
+* bottom plate at ff_hot with the short inverter pull-down; in every tap it widened the
+* instants' spread
 xsamp inp inn topp topn botp botn ph share vdd vss gatep gaten cbp cbn midp midn ctlp ctln
 + bodyp bodyn sampler w=4 cbunit=280 hl=2 bgl=0.4 dl=3.6
 
