@@ -125,7 +125,7 @@ estimated wire loads, with the phase generator running in Icarus.
      - schematic
      - V
    * - attenuation, 9 to 11 MHz against 1 MHz
-     - 40.60 to 41.79 dB (tt), 38.99 to 42.04 dB (ss_cold), 40.23 to 41.09 dB (ff_hot), three mismatch samples, trtol 7
+     - 40.60 to 41.79 dB (tt), 38.99 to 42.04 dB (ss_cold), 40.23 to 41.09 dB (ff_hot), three mismatch samples, trtol 7, with the core schematic at tap 7. With the drawn core at tap 7 the row fails at ss_cold
      - at least 38 dB
      - all, 3 mismatch samples
      - schematic
@@ -149,7 +149,7 @@ estimated wire loads, with the phase generator running in Icarus.
      - model
      - V
    * - model against core, single-tap SFDR
-     - 2.82 dB (model 95.7 dB, core 92.8 dB)
+     - 2.82 dB (model 95.7 dB, core 92.8 dB) against the core schematic. The drawn core reads 87.3 to 89.0 dB at tt (run V), more than 3 dB below the model
      - at most 3 dB
      - tt
      - model and schematic
@@ -197,15 +197,17 @@ estimated wire loads, with the phase generator running in Icarus.
      - routed
      - V
 
-The stress row, the effective-instant rms at ss_cold and the drawn core's SFDR at ss_cold are not met. They stand with their figures in
-``signoff/pending``, which also lists the other open items. The channel's benches simulate
+The stress row, the effective-instant rms at ss_cold, the drawn core's SFDR at ss_cold and,
+with the drawn core at tap 7, the attenuation at ss_cold are not met. They stand with their
+figures in ``signoff/pending``, which also lists the other open items. The channel's benches simulate
 the core's schematic with the drawn top plate as an estimated load.
 
 Output
 ------
 
-The differential DC gain is just under 0.5, set by CFIR / (CFIR + CADC + Cout) with
-CADC = CFIR = 1998.4 fF. The output common mode is 0.762 V at tt, 0.746 V at ss_cold and 0.781 V at ff_hot (run V),
+The differential DC gain is well below 0.5, since Cout, the capacitance that each output
+charges at every sharing phase, is not small against CADC. It is set by
+CFIR / (CFIR + CADC + Cout) with CADC = CFIR = 1998.4 fF. The output common mode is 0.762 V at tt, 0.746 V at ss_cold and 0.781 V at ff_hot (run V),
 below the input's 0.9 V, because each output bootstrap's bottom-plate net is charged
 from its output at every sharing phase. The ADC must accept that common mode.
 

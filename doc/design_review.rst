@@ -306,3 +306,9 @@ results table of the README.
        later, and fail if a top gate stands more than 0.3 V above its tap node when the
        plates are grounded.
      - ``core`` bench (open_gate_v about -0.46 V at every corner), ``model`` bench (run M)
+   * - R36
+     - Attenuation and model agreement used the core schematic at tap 7. The drawn core
+       turns off late, fails attenuation at ss_cold and trails the model by over 3 dB.
+     - serious
+     - Redraw the core against its wiring.
+     - pending list

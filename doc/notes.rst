@@ -991,6 +991,12 @@ The core configuration's bench with the extracted core and mismatch (run O) read
 script gives no figure there: the drawn core, with 280 fF of Cb and its drawn control wiring,
 turns off later than the read. It stays open until the core is redrawn against its wiring.
 
+As tap 7 of the channel the same late turn-off makes the tap sample late against the other
+taps, an error that grows with frequency, so the attenuation at ss_cold falls below the
+specification's 38 dB. When the extracted core takes the schematic's place, the channel's
+estimated top-plate load on t7p and t7n must go, because the extraction already holds that
+plate.
+
 CI over its time
 ----------------
 

@@ -37,7 +37,8 @@ once the output switches have opened.
 In phase 14 the reset switch shorts the two outputs, and in phase 15 the fifteen taps of
 each side are connected to that side's output, where the ADC capacitor CADC (1998.4 fF) takes
 part in the sharing. The differential output is then sum(Ci * Vin(ti)) / (CFIR + CADC + Cout),
-a DC gain just under 0.5.
+a DC gain well below 0.5, since Cout, the capacitance that each output charges at every
+sharing phase, is not small against CADC.
 
 ## Results
 
@@ -53,13 +54,13 @@ under ngspice. Each figure names its run, listed below the table. The datasheet
 | core_sfdr (channel) | 90.7 to 92.0 dB (tt), 102.5 to 104.9 dB (ss_cold), 91.0 to 91.4 dB (ff_hot), three mismatch samples, reltol 1e-5 | at least 62 dB | all | schematic | V |
 | core_sfdr (drawn core) | 87.3 to 89.0 dB (tt), 92.5 to 112.7 dB (ff_hot), three mismatch samples, reltol 1e-5; no figure at ss_cold, where the top gate still stands 0.79 to 0.88 V above the tap when the plates are grounded; missed | at least 62 dB | all | extracted | V |
 | core_sfdr_stretch | 98.4 dB at reltol 1e-5 | at least 70 dB (stretch) | tt | schematic | V |
-| attenuation | 40.60 to 41.79 dB (tt), 38.99 to 42.04 dB (ss_cold), 40.23 to 41.09 dB (ff_hot), three mismatch samples, trtol 7 | at least 38 dB | all, 3 mismatch samples | schematic | V |
+| attenuation | 40.60 to 41.79 dB (tt), 38.99 to 42.04 dB (ss_cold), 40.23 to 41.09 dB (ff_hot), three mismatch samples, trtol 7, with the core schematic at tap 7. With the drawn core at tap 7 the row fails at ss_cold | at least 38 dB | all, 3 mismatch samples | schematic | V |
 | bandwidth | -0.655% against 1.7217 MHz | within 5% | tt | schematic | V |
 | noise | 57.1 uV (tt), 47.1 uV (ss_cold), 66.8 uV (ff_hot), a `.noise` estimate | at most 120 uV | all | schematic | V |
 | stress | 2.1519 V (ff_hot), 2.0349 V (tt), 1.9475 V (ss_cold); missed | at most 1.98 V | all | schematic | V |
 | power | 95.6 uW with the routed generator's cells and clock buffer; analog part 49.0 uW from the channel bench | at most 150 uW | tt | schematic, routed generator cells | V |
 | imd3 | 84.2 dBc (tt), 78.8 dBc (ss_cold), 86.7 dBc (ff_hot) | at least 60 dBc | all | model | V |
-| model_agreement | 2.82 dB (model 95.7 dB, core 92.8 dB) | at most 3 dB | tt | model against schematic | V |
+| model_agreement | 2.82 dB (model 95.7 dB, core 92.8 dB) against the core schematic. The drawn core reads 87.3 to 89.0 dB at tt (run V), more than 3 dB below the model | at most 3 dB | tt | model against schematic | V |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 | | Icarus | V |
 | flow_setup, flow_hold, flow_route | 5.724 ns, 0.164 ns, 0 violations | at least 0, at least 0, 0 | ss and ff libraries, 5% derate | routed | V |
 | boost rows (own) | core 0.828 to 0.913, tap 0 0.815 to 0.894; pass within 1.22 ns; 99.97% settled at mid-phase or better | 0.8 to 0.95, 2 ns, 1% | all | schematic | V |
@@ -74,8 +75,9 @@ The output common mode, which the ADC must accept, is 0.762 V at tt, 0.746 V at 
 bootstrap's bottom-plate net is charged from its output at every sharing phase. The outputs
 step by 3.60 to 3.64 mV (tt), 5.71 to 5.75 mV (ss_cold) and 3.43 to 3.49 mV (ff_hot) as the
 ph15 switches open (run V), in common mode; they stepped by 0.74 to 1.08 mV in run T, before
-the short inverter pull-down and the slower share rise. The differential DC gain is just
-under 0.5.
+the short inverter pull-down and the slower share rise. The differential DC gain is
+well below 0.5, since Cout, the capacitance that each output charges at every sharing
+phase, is not small against CADC.
 
 The drawn core (tap 7 sampler with its bottom-plate switches and their gate driver, its phase
 driver and the C7 pair) covers 8638.7 um2 and carries 714.2 fF of extracted wiring
